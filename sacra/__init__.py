@@ -1,0 +1,1 @@
+"""Measurements for SACRA testbench results."""

@@ -1,0 +1,245 @@
+"""Ramp time, fractional Hamming distance and peak supply current from ngspice output files."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """An input that cannot give a figure."""
+
+
+# READING
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = [name.lower() for name in lines[0]]
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: value that is not finite")
+    table = {}
+    for index, name in enumerate(names):
+        if name in table and not np.array_equal(table[name], rows[:, index]):
+            raise MeasureError(f"{path}: two different columns named {name}")
+        table[name] = rows[:, index]
+    return table
+
+
+def column(table, name):
+    """A column by name; a node voltage v(n) is also found under its bare name n, as wrdata all writes it."""
+    name = name.lower()
+    bare = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+    for key in (name, bare):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"no column {name!r}; have {sorted(table)[:8]}")
+
+
+def check_time(time):
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time must rise through at least two points")
+
+
+# RAMP TIME
+
+def crossing(time, value, level):
+    """First time a rising waveform reaches level, by linear interpolation."""
+    above = np.nonzero(value >= level)[0]
+    if len(above) == 0:
+        raise MeasureError(f"waveform never reaches {level:.4g}")
+    index = above[0]
+    if index == 0:
+        raise MeasureError(f"waveform starts at or above {level:.4g}")
+    t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def settled_value(time, value, tail=0.05, tolerance=0.01):
+    """Mean of the last share of the record, which must be flat within tolerance of it."""
+    start = time[-1] - tail * (time[-1] - time[0])
+    window = value[time >= start]
+    final = float(np.mean(window))
+    if final <= 0:
+        raise MeasureError(f"settled value {final:.4g} is not positive")
+    if np.ptp(window) > tolerance * final:
+        raise MeasureError(f"waveform not settled: last {tail:.0%} of the record moves {np.ptp(window):.4g}")
+    return final
+
+
+def ramp_time(time, value, low=0.1, high=0.9, final=None):
+    """low-to-high rise time of a waveform that starts near 0 and settles at final."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    check_time(time)
+    if not 0 <= low < high <= 1:
+        raise MeasureError(f"levels {low}, {high} must satisfy 0 <= low < high <= 1")
+    final = settled_value(time, value) if final is None else final
+    start = crossing(time, value, low * final)
+    later = np.nonzero(time > start)[0][0] - 1
+    return crossing(time[later:], value[later:], high * final) - start
+
+
+# HAMMING DISTANCE
+
+def bits(values):
+    array = np.asarray(values)
+    if array.ndim != 1 or len(array) == 0:
+        raise MeasureError("a bit vector must be one-dimensional and not empty")
+    if not np.all((array == 0) | (array == 1)):
+        raise MeasureError("a bit vector holds only 0 and 1")
+    return array.astype(int)
+
+
+def hamming(first, second):
+    first, second = bits(first), bits(second)
+    if len(first) != len(second):
+        raise MeasureError(f"bit vectors of {len(first)} and {len(second)} bits")
+    return int(np.sum(first != second))
+
+
+def fhd(first, second):
+    return hamming(first, second) / len(bits(first))
+
+
+def threshold_bits(volts, supply):
+    """Logic levels of node voltages: 1 above 70% of supply, 0 below 30%, else an error."""
+    volts = np.asarray(volts, float)
+    high, low = volts > 0.7 * supply, volts < 0.3 * supply
+    if not np.all(high | low):
+        bad = np.nonzero(~(high | low))[0]
+        raise MeasureError(f"{len(bad)} nodes between logic levels, first at index {bad[0]}: {volts[bad[0]]:.3f} V")
+    return high.astype(int)
+
+
+# READOUT
+
+def edges(time, value, level):
+    """Times at which a waveform rises through level, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def strobes(table, clock="v(clk)", valid="v(dout_valid)"):
+    """Rising clock edges at which valid is high, and the supply read from the clock's top level."""
+    time = column(table, "time")
+    check_time(time)
+    supply = float(np.max(column(table, clock)))
+    if supply <= 0:
+        raise MeasureError(f"{clock} never rises")
+    rising = edges(time, column(table, clock), supply / 2)
+    return rising[np.interp(rising, time, column(table, valid)) > supply / 2], rising, supply
+
+
+def sample_words(table, data=("v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)")):
+    """The data words present at each rising clock edge while dout_valid is high, as rows of bits."""
+    times, _, supply = strobes(table)
+    time = column(table, "time")
+    return np.array([threshold_bits(np.interp(times, time, column(table, name)), supply) for name in data]).T.reshape(-1, len(data))
+
+
+def probe_time(table, cycles=4):
+    """A time just before the readout begins: some clock cycles ahead of the first valid word."""
+    times, rising, _ = strobes(table)
+    if len(times) == 0 or len(rising) < 2:
+        raise MeasureError("no valid word to place the cell probe by")
+    return times[0] - cycles * float(np.median(np.diff(rising)))
+
+
+def response(words):
+    """Bit i of the response is cell (row, column) = divmod(i, 16): word a carries column 4k + a % 4 of row a // 4 on bit k."""
+    words = np.asarray(words)
+    if words.shape != (64, 4):
+        raise MeasureError(f"a readout has 64 words of 4 bits, not {words.shape[0]} of {words.shape[1] if words.ndim == 2 else 0}")
+    result = np.zeros(256, int)
+    for address, word in enumerate(words):
+        for bit, value in enumerate(word):
+            result[16 * (address // 4) + 4 * bit + address % 4] = value
+    return result
+
+
+def probed_cells(table, prefix, supply, at):
+    """Cell states from the q nodes of a cells table at a time, in response order."""
+    time = column(table, "time")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"probe time {at:.4g} s lies outside the cells record")
+    names = [f"v({prefix}.xr{index // 16}c{index % 16}.q)" for index in range(256)]
+    return threshold_bits([np.interp(at, time, column(table, name)) for name in names], supply)
+
+
+# SUPPLY CURRENT
+
+def peak_mean(time, current, window=1e-6):
+    """Largest mean of current over any window of the given length, from the trapezoidal integral."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    check_time(time)
+    if window <= 0 or time[-1] - time[0] < window:
+        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than the {window:.4g} s window")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    starts = time[time <= time[-1] - window]
+    ends = np.interp(starts + window, time, charge)
+    return float(np.max((ends - np.interp(starts, time, charge)) / window))
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sacra.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    ramp = commands.add_parser("ramp", help="10-90%% rise time of a column, printed in us")
+    ramp.add_argument("file")
+    ramp.add_argument("--node", default="v(vpuf)")
+    ramp.add_argument("--name", default="ramp_us")
+    current = commands.add_parser("current", help="largest 1 us mean of a supply current, printed in uA")
+    current.add_argument("file")
+    current.add_argument("--node", required=True)
+    current.add_argument("--name", default="ramp_ua")
+    current.add_argument("--window", type=float, default=1e-6)
+    current.add_argument("--sign", type=float, default=1.0, help="-1 for the current of a source that supplies")
+    readout = commands.add_parser("readout", help="readout cycles, and bits that differ from the probed cell nodes")
+    readout.add_argument("file")
+    readout.add_argument("cells")
+    readout.add_argument("--prefix", required=True, help="instance path of the array, such as xmacro.xanalog.xarr")
+    distance = commands.add_parser("fhd", help="fractional Hamming distance between two readouts")
+    distance.add_argument("first")
+    distance.add_argument("second")
+    distance.add_argument("--name", default="fhd")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command != "fhd":
+            table = read_table(args.file)
+            time = column(table, "time")
+        if args.command == "ramp":
+            print(f"{args.name} = {ramp_time(time, column(table, args.node)) * 1e6:.6g}")
+        elif args.command == "current":
+            print(f"{args.name} = {peak_mean(time, args.sign * column(table, args.node), args.window) * 1e6:.6g}")
+        elif args.command == "readout":
+            words = sample_words(table)
+            print(f"readout_cycles = {len(words)}")
+            cells = probed_cells(read_table(args.cells), args.prefix, strobes(table)[2], probe_time(table))
+            print(f"mismatches = {hamming(response(words), cells)}")
+        else:
+            first, second = (response(sample_words(read_table(path))) for path in (args.first, args.second))
+            print(f"{args.name} = {fhd(first, second):.6g}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

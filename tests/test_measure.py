@@ -1,0 +1,235 @@
+import numpy as np
+import pytest
+
+from sacra import measure
+from sacra.measure import MeasureError
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def linear_ramp(rise=12.5e-6, final=1.5, delay=11e-6, stop=40e-6, points=4001):
+    time = np.linspace(0, stop, points)
+    return time, final * np.clip((time - delay) / rise, 0, 1)
+
+
+# RAMP TIME
+
+def test_ramp_time_of_linear_ramp():
+    time, value = linear_ramp()
+    assert measure.ramp_time(time, value) == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_ramp_time_scales_with_rise():
+    time, value = linear_ramp(rise=25e-6, stop=60e-6)
+    assert measure.ramp_time(time, value) == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_ramp_time_does_not_depend_on_final_level():
+    time, value = linear_ramp(final=0.75)
+    assert measure.ramp_time(time, value) == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_ramp_time_of_exponential():
+    time = np.linspace(0, 100e-6, 20001)
+    value = 1.5 * (1 - np.exp(-time / 5e-6))
+    assert measure.ramp_time(time, value) == pytest.approx(5e-6 * np.log(9), rel=1e-3)
+
+
+def test_falling_waveform_is_refused():
+    time, value = linear_ramp()
+    with pytest.raises(MeasureError):
+        measure.ramp_time(time, 1.5 - value)
+
+
+def test_unsettled_waveform_is_refused():
+    time, value = linear_ramp(stop=20e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.ramp_time(time, value)
+
+
+def test_time_running_backwards_is_refused():
+    time, value = linear_ramp()
+    with pytest.raises(MeasureError):
+        measure.ramp_time(time[::-1], value)
+
+
+# HAMMING DISTANCE
+
+def test_fhd_known_value():
+    assert measure.fhd([0, 1, 1, 0], [0, 1, 0, 1]) == 0.5
+    assert measure.fhd([1, 1, 1, 1], [1, 1, 1, 0]) == 0.25
+
+
+def test_fhd_is_symmetric_with_unequal_vectors():
+    first, second = [1, 0, 0, 0, 1, 1, 0, 1], [1, 1, 0, 0, 0, 1, 0, 1]
+    assert measure.fhd(first, second) == measure.fhd(second, first) == 0.25
+
+
+def test_fhd_refuses_unequal_lengths_and_non_bits():
+    with pytest.raises(MeasureError):
+        measure.fhd([0, 1], [0, 1, 1])
+    with pytest.raises(MeasureError):
+        measure.fhd([0, 2], [0, 1])
+    with pytest.raises(MeasureError):
+        measure.fhd([], [])
+
+
+def test_threshold_bits_refuses_middle_levels():
+    assert list(measure.threshold_bits([0.1, 1.4], 1.5)) == [0, 1]
+    with pytest.raises(MeasureError, match="between logic levels"):
+        measure.threshold_bits([0.1, 0.75], 1.5)
+
+
+# SUPPLY CURRENT
+
+def test_peak_mean_finds_the_pulse():
+    time = np.linspace(0, 10e-6, 10001)
+    current = np.where((time >= 4e-6) & (time < 6e-6), 200e-6, 50e-6)
+    assert measure.peak_mean(time, current) == pytest.approx(200e-6, rel=1e-3)
+
+
+def test_peak_mean_of_short_pulse_is_averaged():
+    time = np.linspace(0, 10e-6, 10001)
+    current = np.where((time >= 4e-6) & (time < 4.5e-6), 300e-6, 0.0)
+    assert measure.peak_mean(time, current) == pytest.approx(150e-6, rel=1e-2)
+
+
+def test_peak_mean_picks_the_larger_in_either_order():
+    time = np.linspace(0, 10e-6, 10001)
+    early = np.where(time < 2e-6, 100e-6, 0) + np.where(time > 8e-6, 40e-6, 0)
+    late = early[::-1]
+    assert measure.peak_mean(time, early) == pytest.approx(100e-6, rel=1e-3)
+    assert measure.peak_mean(time, late) == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_peak_mean_keeps_sign():
+    time = np.linspace(0, 10e-6, 1001)
+    assert measure.peak_mean(time, -np.full_like(time, 20e-6)) == pytest.approx(-20e-6)
+
+
+def test_peak_mean_refuses_short_record():
+    with pytest.raises(MeasureError):
+        measure.peak_mean([0, 0.5e-6], [1e-6, 1e-6])
+
+
+# READOUT
+
+def clocked_readout(words, period=50e-9, supply=1.8, valid_from=3):
+    """A clock, and each word held over the rising edge that follows its falling edge."""
+    steps = 32
+    cycles = valid_from + len(words) + 3
+    time = np.arange(cycles * steps) * period / steps
+    phase = (time % period) / period
+    clock = np.where(phase < 0.5, supply, 0.0)
+    cycle = (time // period).astype(int) - (phase < 0.5)
+    index = cycle - valid_from + 1
+    valid = ((index >= 0) & (index < len(words))).astype(float) * supply
+    columns = {"time": time, "v(clk)": clock, "v(dout_valid)": valid}
+    padded = np.vstack([np.zeros((1, 4)), np.asarray(words), np.zeros((4, 4))])
+    for bit in range(4):
+        columns[f"v(dout{bit})"] = padded[np.clip(index + 1, 0, len(words) + 4), bit] * supply
+    return columns
+
+
+def test_readout_words_in_order(tmp_path):
+    rng = np.random.default_rng(7)
+    words = rng.integers(0, 2, (64, 4))
+    table = measure.read_table(write_table(tmp_path / "readout.txt", clocked_readout(words)))
+    sampled = measure.sample_words(table)
+    assert sampled.shape == (64, 4)
+    assert np.array_equal(sampled, words)
+
+
+def test_probe_time_precedes_first_word(tmp_path):
+    words = np.ones((64, 4), int)
+    table = measure.read_table(write_table(tmp_path / "readout.txt", clocked_readout(words, valid_from=10)))
+    first = measure.strobes(table)[0][0]
+    assert measure.probe_time(table, cycles=4) == pytest.approx(first - 200e-9, rel=1e-6)
+
+
+def test_no_valid_word_fails(tmp_path):
+    table = measure.read_table(write_table(tmp_path / "readout.txt", clocked_readout(np.zeros((0, 4), int))))
+    assert measure.sample_words(table).shape == (0, 4)
+    with pytest.raises(MeasureError, match="no valid word"):
+        measure.probe_time(table)
+
+
+def test_response_mapping():
+    words = np.zeros((64, 4), int)
+    words[6, 1] = 1
+    bits = measure.response(words)
+    assert bits.sum() == 1 and bits[16 * 1 + 4 * 1 + 2] == 1
+
+
+def test_response_refuses_short_readout():
+    with pytest.raises(MeasureError, match="64 words"):
+        measure.response(np.zeros((63, 4), int))
+
+
+def test_probed_cells_and_mismatch_count(tmp_path):
+    rng = np.random.default_rng(3)
+    cells = rng.integers(0, 2, 256)
+    columns = {"time": np.array([0.0, 1e-6, 2e-6])}
+    for index, bit in enumerate(cells):
+        columns[f"v(xa.xarr.xr{index // 16}c{index % 16}.q)"] = np.array([0.7, 1.5 * bit, 1.5 * (1 - bit)])
+    table = measure.read_table(write_table(tmp_path / "cells.txt", columns))
+    probed = measure.probed_cells(table, "xa.xarr", 1.5, at=1e-6)
+    assert np.array_equal(probed, cells)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.probed_cells(table, "xa.xarr", 1.5, at=3e-6)
+    flipped = cells.copy()
+    flipped[[5, 200]] ^= 1
+    assert measure.hamming(flipped, probed) == 2
+
+
+# FILES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(vpuf)\n0 0\n1e-6 abc\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.read_table(path)
+    path.write_text("time v(vpuf)\n0 0\n1e-6\n")
+    with pytest.raises(MeasureError, match="rows"):
+        measure.read_table(path)
+
+
+def test_bare_node_names_and_repeated_time(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("time b time\n0 1 0\n1e-6 2 1e-6\n")
+    table = measure.read_table(path)
+    assert list(measure.column(table, "v(b)")) == [1, 2]
+    path.write_text("time b time\n0 1 0\n1e-6 2 5e-6\n")
+    with pytest.raises(MeasureError, match="two different"):
+        measure.read_table(path)
+
+
+def test_command_line_ramp(tmp_path, capsys):
+    time, value = linear_ramp()
+    path = write_table(tmp_path / "vpuf.txt", {"time": time, "v(vpuf)": value})
+    assert measure.main(["ramp", str(path)]) == 0
+    assert capsys.readouterr().out.strip() == "ramp_us = 10"
+
+
+def test_command_line_reports_missing_column(tmp_path, capsys):
+    time, value = linear_ramp()
+    path = write_table(tmp_path / "vpuf.txt", {"time": time, "v(other)": value})
+    assert measure.main(["ramp", str(path)]) == 1
+    assert "no column" in capsys.readouterr().err
+
+
+def test_command_line_current_sign(tmp_path, capsys):
+    time = np.linspace(0, 5e-6, 501)
+    path = write_table(tmp_path / "supply.txt", {"time": time, "i(vdd)": np.full_like(time, -150e-6)})
+    assert measure.main(["current", str(path), "--node", "i(vdd)", "--sign", "-1"]) == 0
+    assert capsys.readouterr().out.strip() == "ramp_ua = 150"
