@@ -1,10 +1,12 @@
-"""Ramp time, fractional Hamming distance and peak supply current from ngspice output files."""
+"""Ramp time, fractional Hamming distance, readout and supply current from ngspice output files."""
 
 import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
+
+PERIOD = 50e-9                                    # 20 MHz clock
 
 
 class MeasureError(ValueError):
@@ -67,6 +69,14 @@ def crossing(time, value, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def edges(time, value, level):
+    """Every time a waveform rises through level, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def settled_value(time, value, tail=0.05, tolerance=0.01):
     """Mean of the last share of the record, which must be flat within tolerance of it."""
     start = time[-1] - tail * (time[-1] - time[0])
@@ -125,50 +135,67 @@ def threshold_bits(volts, supply):
 
 # READOUT
 
-def edges(time, value, level):
-    """Times at which a waveform rises through level, by linear interpolation."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def strobes(table, clock="v(clk)", valid="v(dout_valid)"):
-    """Rising clock edges at which valid is high, and the supply read from the clock's top level."""
+def strobes(table, period=PERIOD, valid="v(dout_valid)"):
+    """Sampling times of the data words: half a clock period into each cycle in which valid is high.
+    Words and valid change together, so the middle of each cycle is as far from both edges as can be."""
     time = column(table, "time")
     check_time(time)
-    supply = float(np.max(column(table, clock)))
+    flag = column(table, valid)
+    supply = float(np.max(flag))
     if supply <= 0:
-        raise MeasureError(f"{clock} never rises")
-    rising = edges(time, column(table, clock), supply / 2)
-    return rising[np.interp(rising, time, column(table, valid)) > supply / 2], rising, supply
+        return np.array([]), 0.0
+    times = []
+    for rise in edges(time, flag, supply / 2):
+        moment = rise + period / 2
+        while moment <= time[-1] and np.interp(moment, time, flag) > supply / 2:
+            times.append(moment)
+            moment += period
+    return np.array(times), supply
 
 
-def sample_words(table, data=("v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)")):
-    """The data words present at each rising clock edge while dout_valid is high, as rows of bits."""
-    times, _, supply = strobes(table)
+def sample_words(table, period=PERIOD, data=("v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)")):
+    """The data words of every cycle in which dout_valid is high, as rows of bits."""
+    times, supply = strobes(table, period)
     time = column(table, "time")
-    return np.array([threshold_bits(np.interp(times, time, column(table, name)), supply) for name in data]).T.reshape(-1, len(data))
+    if len(times) == 0:
+        return np.zeros((0, len(data)), int)
+    return np.array([threshold_bits(np.interp(times, time, column(table, name)), supply) for name in data]).T
 
 
-def probe_time(table, cycles=4):
+def probe_time(table, period=PERIOD, cycles=4):
     """A time just before the readout begins: some clock cycles ahead of the first valid word."""
-    times, rising, _ = strobes(table)
-    if len(times) == 0 or len(rising) < 2:
+    times, _ = strobes(table, period)
+    if len(times) == 0:
         raise MeasureError("no valid word to place the cell probe by")
-    return times[0] - cycles * float(np.median(np.diff(rising)))
+    return times[0] - cycles * period
 
 
 def response(words):
     """Bit i of the response is cell (row, column) = divmod(i, 16): word a carries column 4k + a % 4 of row a // 4 on bit k."""
     words = np.asarray(words)
-    if words.shape != (64, 4):
-        raise MeasureError(f"a readout has 64 words of 4 bits, not {words.shape[0]} of {words.shape[1] if words.ndim == 2 else 0}")
+    if words.ndim != 2 or words.shape != (64, 4):
+        raise MeasureError(f"a readout has 64 words of 4 bits, not {len(words)} words")
     result = np.zeros(256, int)
     for address, word in enumerate(words):
         for bit, value in enumerate(word):
             result[16 * (address // 4) + 4 * bit + address % 4] = value
     return result
+
+
+def pattern_words(name):
+    """Memory-port words of a written pattern: the checkerboard has cell (row, column) = (row + column) % 2."""
+    if name not in ("checker", "inverse"):
+        raise MeasureError(f"unknown pattern {name!r}")
+    words = np.array([[(address // 4 + address % 4) % 2] * 4 for address in range(64)])
+    return words if name == "checker" else 1 - words
+
+
+def pattern_blocks(words, blocks):
+    """Pairs of (read words, expected words) for each block of 64 words that names a pattern; skip passes a block over."""
+    words = np.asarray(words)
+    if len(words) != 64 * len(blocks):
+        raise MeasureError(f"expected {64 * len(blocks)} valid words for blocks {blocks}, read {len(words)}")
+    return [(words[64 * index:64 * index + 64], pattern_words(name)) for index, name in enumerate(blocks) if name != "skip"]
 
 
 def probed_cells(table, prefix, supply, at):
@@ -194,6 +221,26 @@ def peak_mean(time, current, window=1e-6):
     return float(np.max((ends - np.interp(starts, time, charge)) / window))
 
 
+def window(table, start=None, stop=None):
+    """From the first rise of start to the first rise of stop after it, each at half its top level."""
+    time = column(table, "time")
+    begin, end = time[0], time[-1]
+    if start:
+        value = column(table, start)
+        rises = edges(time, value, np.max(value) / 2)
+        if len(rises) == 0:
+            raise MeasureError(f"{start} never rises")
+        begin = rises[0]
+    if stop:
+        value = column(table, stop)
+        rises = edges(time, value, np.max(value) / 2)
+        rises = rises[rises > begin]
+        if len(rises) == 0:
+            raise MeasureError(f"{stop} never rises after the window opens")
+        end = rises[0]
+    return begin, end
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -209,10 +256,16 @@ def main(argv=None):
     current.add_argument("--name", default="ramp_ua")
     current.add_argument("--window", type=float, default=1e-6)
     current.add_argument("--sign", type=float, default=1.0, help="-1 for the current of a source that supplies")
+    current.add_argument("--start", help="node whose first rise opens the window")
+    current.add_argument("--stop", help="node whose first rise after the start closes the window")
     readout = commands.add_parser("readout", help="readout cycles, and bits that differ from the probed cell nodes")
     readout.add_argument("file")
     readout.add_argument("cells")
     readout.add_argument("--prefix", required=True, help="instance path of the array, such as xmacro.xanalog.xarr")
+    written = commands.add_parser("pattern", help="bit errors, or distance, of memory-port reads against written patterns")
+    written.add_argument("file")
+    written.add_argument("--blocks", required=True, help="one entry a block of 64 words: checker, inverse, or skip")
+    written.add_argument("--figure", choices=("errors", "fhd"), default="errors")
     distance = commands.add_parser("fhd", help="fractional Hamming distance between two readouts")
     distance.add_argument("first")
     distance.add_argument("second")
@@ -220,21 +273,30 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.command != "fhd":
-            table = read_table(args.file)
-            time = column(table, "time")
+        if args.command == "fhd":
+            first, second = (response(sample_words(read_table(path))) for path in (args.first, args.second))
+            print(f"{args.name} = {fhd(first, second):.6g}")
+            return 0
+        table = read_table(args.file)
+        time = column(table, "time")
         if args.command == "ramp":
             print(f"{args.name} = {ramp_time(time, column(table, args.node)) * 1e6:.6g}")
         elif args.command == "current":
-            print(f"{args.name} = {peak_mean(time, args.sign * column(table, args.node), args.window) * 1e6:.6g}")
+            begin, end = window(table, args.start, args.stop)
+            inside = (time >= begin) & (time <= end)
+            print(f"{args.name} = {peak_mean(time[inside], args.sign * column(table, args.node)[inside], args.window) * 1e6:.6g}")
         elif args.command == "readout":
             words = sample_words(table)
             print(f"readout_cycles = {len(words)}")
-            cells = probed_cells(read_table(args.cells), args.prefix, strobes(table)[2], probe_time(table))
+            cells = probed_cells(read_table(args.cells), args.prefix, strobes(table)[1], probe_time(table))
             print(f"mismatches = {hamming(response(words), cells)}")
         else:
-            first, second = (response(sample_words(read_table(path))) for path in (args.first, args.second))
-            print(f"{args.name} = {fhd(first, second):.6g}")
+            pairs = pattern_blocks(sample_words(table), args.blocks.split(","))
+            if args.figure == "errors":
+                print(f"errors = {sum(hamming(read.ravel(), expected.ravel()) for read, expected in pairs)}")
+            else:
+                for read, expected in pairs:
+                    print(f"pattern_fhd = {fhd(response(read), response(expected)):.6g}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -119,20 +119,26 @@ def test_peak_mean_refuses_short_record():
 
 # READOUT
 
-def clocked_readout(words, period=50e-9, supply=1.8, valid_from=3):
-    """A clock, and each word held over the rising edge that follows its falling edge."""
+def clocked_readout(words, period=50e-9, supply=1.8, valid_from=3, gaps=()):
+    """Words and dout_valid that change together at falling clock edges (the middle of each period here),
+    with idle cycles inserted before the word indices in gaps."""
     steps = 32
-    cycles = valid_from + len(words) + 3
+    slots = []
+    for index in range(len(words)):
+        slots += [None] * (index in gaps) + [index]
+    cycles = valid_from + len(slots) + 3
     time = np.arange(cycles * steps) * period / steps
-    phase = (time % period) / period
-    clock = np.where(phase < 0.5, supply, 0.0)
-    cycle = (time // period).astype(int) - (phase < 0.5)
-    index = cycle - valid_from + 1
-    valid = ((index >= 0) & (index < len(words))).astype(float) * supply
-    columns = {"time": time, "v(clk)": clock, "v(dout_valid)": valid}
-    padded = np.vstack([np.zeros((1, 4)), np.asarray(words), np.zeros((4, 4))])
+    cycle = np.floor(time / period - 0.5).astype(int) - valid_from + 1
+    columns = {"time": time, "v(dout_valid)": np.zeros_like(time)}
     for bit in range(4):
-        columns[f"v(dout{bit})"] = padded[np.clip(index + 1, 0, len(words) + 4), bit] * supply
+        columns[f"v(dout{bit})"] = np.zeros_like(time)
+    for position, slot in enumerate(slots):
+        if slot is None:
+            continue
+        inside = cycle == position
+        columns["v(dout_valid)"][inside] = supply
+        for bit in range(4):
+            columns[f"v(dout{bit})"][inside] = words[slot][bit] * supply
     return columns
 
 
@@ -150,6 +156,19 @@ def test_probe_time_precedes_first_word(tmp_path):
     table = measure.read_table(write_table(tmp_path / "readout.txt", clocked_readout(words, valid_from=10)))
     first = measure.strobes(table)[0][0]
     assert measure.probe_time(table, cycles=4) == pytest.approx(first - 200e-9, rel=1e-6)
+
+
+def test_readout_across_idle_cycles(tmp_path):
+    rng = np.random.default_rng(5)
+    words = rng.integers(0, 2, (64, 4))
+    table = measure.read_table(write_table(tmp_path / "readout.txt", clocked_readout(words, gaps=(10, 11, 40))))
+    assert np.array_equal(measure.sample_words(table), words)
+
+
+def test_readout_sampling_period_matters(tmp_path):
+    words = np.array([[1, 0, 1, 0], [0, 1, 0, 1]] * 32)
+    table = measure.read_table(write_table(tmp_path / "readout.txt", clocked_readout(words)))
+    assert len(measure.sample_words(table, period=75e-9)) != 64
 
 
 def test_no_valid_word_fails(tmp_path):
@@ -233,3 +252,43 @@ def test_command_line_current_sign(tmp_path, capsys):
     path = write_table(tmp_path / "supply.txt", {"time": time, "i(vdd)": np.full_like(time, -150e-6)})
     assert measure.main(["current", str(path), "--node", "i(vdd)", "--sign", "-1"]) == 0
     assert capsys.readouterr().out.strip() == "ramp_ua = 150"
+
+
+def test_current_window_between_rises(tmp_path, capsys):
+    time = np.linspace(0, 10e-6, 10001)
+    start = np.where(time > 2e-6, 1.8, 0.0)
+    stop = np.where(time > 5e-6, 1.8, 0.0)
+    supply = np.where(time > 7e-6, -500e-6, -100e-6)
+    path = write_table(tmp_path / "supply.txt", {"time": time, "i(vs)": supply, "v(run)": start, "v(done)": stop})
+    assert measure.main(["current", str(path), "--node", "i(vs)", "--sign", "-1", "--start", "v(run)", "--stop", "v(done)"]) == 0
+    assert capsys.readouterr().out.strip() == "ramp_ua = 100"
+    assert measure.main(["current", str(path), "--node", "i(vs)", "--sign", "-1", "--start", "v(done)", "--stop", "v(run)"]) == 1
+    assert "never rises after" in capsys.readouterr().err
+
+
+# PATTERNS
+
+def test_checkerboard_words_alternate_by_row_and_column():
+    bits = measure.response(measure.pattern_words("checker"))
+    assert all(bits[16 * row + col] == (row + col) % 2 for row in range(16) for col in range(16))
+    assert np.array_equal(measure.pattern_words("inverse"), 1 - measure.pattern_words("checker"))
+
+
+def test_pattern_errors_counted_in_compared_blocks(tmp_path, capsys):
+    rng = np.random.default_rng(11)
+    checker, inverse = measure.pattern_words("checker"), measure.pattern_words("inverse")
+    read_inverse = inverse.copy()
+    read_inverse[10, 2] ^= 1
+    read_inverse[63, 0] ^= 1
+    words = np.vstack([rng.integers(0, 2, (64, 4)), checker, read_inverse])
+    path = write_table(tmp_path / "readout.txt", clocked_readout(words))
+    assert measure.main(["pattern", str(path), "--blocks", "skip,checker,inverse"]) == 0
+    assert capsys.readouterr().out.strip() == "errors = 2"
+    assert measure.main(["pattern", str(path), "--blocks", "skip,inverse,checker", "--figure", "fhd"]) == 0
+    assert capsys.readouterr().out.split() == ["pattern_fhd", "=", "1", "pattern_fhd", "=", "0.992188"]
+
+
+def test_pattern_refuses_wrong_word_count(tmp_path, capsys):
+    path = write_table(tmp_path / "readout.txt", clocked_readout(np.zeros((100, 4), int)))
+    assert measure.main(["pattern", str(path), "--blocks", "skip,checker"]) == 1
+    assert "expected 128" in capsys.readouterr().err
