@@ -1,13 +1,22 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists
+BENCH ?= ramp10
+CORNER ?= tt
+CONFIG ?= signoff/sacra.toml
 
-all: netlists
+.PHONY: all build netlists views symbols test sim signoff long clean
+
+all: build
+
+build: netlists views gates
+
+include scripts/logic.mk
 
 # LEAF CELLS
 netlists: $(NETLISTS)
@@ -16,3 +25,41 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $< >/dev/null
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# Symbols are written by xschem's own make_sym.awk and then committed.
+symbols:
+	for cell in $(CELLS); do awk -f $$(dirname $$(readlink -f $$(command -v xschem)))/../share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch >/dev/null; done
+
+# TESTS AND SIGN-OFF
+test:
+	python3 -m pytest -q
+
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: build
+	signoff run $(CONFIG)
+
+# Benches too long for CI, one corner at a time.
+long: build
+	signoff sim benches/long.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
+
+# CO-SIMULATION VIEWS
+# One Icarus process serves a whole deck, so each arrangement of controllers and
+# testbench host that a deck needs is its own top.
+VIEWS := ctrl ctrl_host ctrl_host_remanence ctrl_pair
+.PRECIOUS: build/cosim/%.sv build/cosim/%.inc
+SC_HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+views: $(patsubst %,build/cosim/%.vvp,$(VIEWS))
+
+build/cosim/%.sv build/cosim/%.inc: benches/gen_cosim.py
+	@mkdir -p $(@D)
+	python3 benches/gen_cosim.py $(@D)
+
+build/cosim/%.vvp: build/cosim/%.sv rtl/sacra_ctrl.sv benches/sacra_host.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(if $(findstring remanence,$*),-DREMANENCE) -s $*_cosim -o $@ \
+	  $(SC_HD_VERILOG)/primitives.v $(SC_HD_VERILOG)/sky130_fd_sc_hd.v rtl/sacra_ctrl.sv benches/sacra_host.sv $<

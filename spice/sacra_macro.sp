@@ -18,6 +18,23 @@ xctrl clk rst_n start temp_code0 temp_code1 temp_code2 temp_code3 temp_code4 tem
 + dout3 dout_valid busy ramp_sel0 ramp_sel1 vccd vss
 + sacra_ctrl_view
 
+* BUFFERS AND ANALOG
+xcore ctl_bias_en ctl_amp_en ctl_clamp ctl_preload_en ctl_ramp_arm ctl_ramp_run ctl_code0 ctl_code1
++ ctl_code2 ctl_code3 ctl_code4 ctl_code5 ctl_wl_n0 ctl_wl_n1 ctl_wl_n2 ctl_wl_n3 ctl_wl_n4
++ ctl_wl_n5 ctl_wl_n6 ctl_wl_n7 ctl_wl_n8 ctl_wl_n9 ctl_wl_n10 ctl_wl_n11 ctl_wl_n12 ctl_wl_n13
++ ctl_wl_n14 ctl_wl_n15 ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_pre_n ctl_sae ctl_bl_hold ctl_we
++ ctl_wdata0 ctl_wdata1 ctl_wdata2 ctl_wdata3 ramp_done sa_out0 sa_out1 sa_out2 sa_out3 ibias vref
++ vpuf vdda vccd vss
++ sacra_core
+.ends sacra_macro
+
+.subckt sacra_core ctl_bias_en ctl_amp_en ctl_clamp ctl_preload_en ctl_ramp_arm ctl_ramp_run
++ ctl_code0 ctl_code1 ctl_code2 ctl_code3 ctl_code4 ctl_code5 ctl_wl_n0 ctl_wl_n1 ctl_wl_n2
++ ctl_wl_n3 ctl_wl_n4 ctl_wl_n5 ctl_wl_n6 ctl_wl_n7 ctl_wl_n8 ctl_wl_n9 ctl_wl_n10 ctl_wl_n11
++ ctl_wl_n12 ctl_wl_n13 ctl_wl_n14 ctl_wl_n15 ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_pre_n ctl_sae
++ ctl_bl_hold ctl_we ctl_wdata0 ctl_wdata1 ctl_wdata2 ctl_wdata3 ramp_done sa_out0 sa_out1 sa_out2
++ sa_out3 ibias vref vpuf vdda vccd vss
+
 * CONTROL BUFFERS
 xbuf_bias_en ctl_bias_en vss vss vccd vccd bias_en sky130_fd_sc_hd__buf_2
 xbuf_amp_en ctl_amp_en vss vss vccd vccd amp_en sky130_fd_sc_hd__buf_2
@@ -66,4 +83,4 @@ xanalog ibias vref bias_en amp_en clamp preload_en ramp_arm ramp_run code0 code1
 + wl_n13 wl_n14 wl_n15 col0 col1 col2 col3 pre_n sae bl_hold we wdata0 wdata1 wdata2 wdata3 sa_out0
 + sa_out1 sa_out2 sa_out3 vpuf vdda vss
 + sacra_analog
-.ends
+.ends sacra_core

@@ -1,0 +1,35 @@
+* SACRA adaptive power-up at a cold temperature code, ramp chosen by the controller
+.include ../spice/sacra_macro.sp
+.include ../spice/sacra_analog.sp
+.include ../spice/sacra_regulator.sp
+.include ../spice/sacra_array.sp
+.include ../spice/sacra_column.sp
+.include ../build/cosim/ctrl.inc
+.include clock_logic.inc
+.include macro_bench.inc
+.include host_idle.inc
+.include probe_cells.inc
+
+* -40 C against a cold threshold of -10 C picks the 90 us ramp.
+.param temp_code=-40 t_cold=-10 t_hot=60 ramp_mode=0
+.param t_start=3.525u hold_level=1
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf) v(ramp_sel0) v(ramp_sel1)
+* The step limit stays under the co-simulation output delay. The event-driven parts
+* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
+* as in the analog-only benches.
+.option xtrtol=7
+.tran 100n 150u 0 11n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran ramp_sel0_v find v(ramp_sel0) at=145u
+meas tran ramp_sel1_v find v(ramp_sel1) at=145u
+wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+wrdata vpuf.txt v(vpuf)
+linearize
+wrdata cells.txt all
+.endc
+.end

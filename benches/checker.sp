@@ -1,0 +1,28 @@
+* SACRA checkerboard and inverse through the memory port at 20 MHz
+.include ../spice/sacra_macro.sp
+.include ../spice/sacra_analog.sp
+.include ../spice/sacra_regulator.sp
+.include ../spice/sacra_array.sp
+.include ../spice/sacra_column.sp
+.include ../build/cosim/ctrl_host.inc
+.include clock_logic.inc
+.include macro_pins.inc
+.include macro_host.inc
+
+* Forced 10 us ramp: the domain is up in the least time before the pattern is written.
+.param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+* The step limit stays under the co-simulation output delay. The event-driven parts
+* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
+* as in the analog-only benches.
+.option xtrtol=7
+.tran 100n 49u 0 11n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+.endc
+.end

@@ -1,0 +1,32 @@
+* SACRA power-up readout after a forced 10 us ramp
+.include ../spice/sacra_macro.sp
+.include ../spice/sacra_analog.sp
+.include ../spice/sacra_regulator.sp
+.include ../spice/sacra_array.sp
+.include ../spice/sacra_column.sp
+.include ../build/cosim/ctrl.inc
+.include clock_logic.inc
+.include macro_bench.inc
+.include host_idle.inc
+.include probe_cells.inc
+
+* Forced 10 us ramp, and hold so the domain stays up after the readout.
+.param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
+.param t_start=3.525u hold_level=1
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf)
+* The step limit stays under the co-simulation output delay. The event-driven parts
+* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
+* as in the analog-only benches.
+.option xtrtol=7
+.tran 100n 36u 0 11n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+linearize
+wrdata cells.txt all
+.endc
+.end

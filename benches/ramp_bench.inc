@@ -1,0 +1,119 @@
+* Each deck sets code, t_preload_off, t_stop and t_step, and includes the regulator and the array first.
+.param t_bias=1u t_ramp=11u
+.func bit(x, k) {floor(x / pow(2, k)) - 2 * floor(x / pow(2, k + 1))}
+.csparam t_bias={t_bias}
+.csparam t_ramp={t_ramp}
+.csparam t_preload_off={t_preload_off}
+.csparam t_stop={t_stop}
+.csparam t_step={t_step}
+
+* SUPPLY AND REFERENCES
+vdd vdda 0 {vdd}
+ibias ibias 0 dc 1u
+vref_source vref_source 0 0.6
+rref vref_source vref 1k
+
+* CONTROLS
+vbias_en bias_en_source 0 pwl(0 0 {t_bias} 0 {t_bias+1n} {vdd})
+ven en_source 0 pwl(0 0 {t_bias} 0 {t_bias+1n} {vdd})
+vclamp clamp_source 0 pwl(0 {vdd} {t_bias} {vdd} {t_bias+1n} 0)
+vpreload_en preload_en_source 0 pwl(0 0 {t_bias} 0 {t_bias+1n} {vdd} {t_preload_off} {vdd} {t_preload_off+1n} 0)
+varm arm_source 0 pwl(0 0 {t_bias} 0 {t_bias+1n} {vdd} {t_ramp} {vdd} {t_ramp+1n} 0)
+vrun run_source 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd})
+vhigh high_source 0 {vdd}
+vcode0 code0_source 0 {vdd * bit(code, 0)}
+vcode1 code1_source 0 {vdd * bit(code, 1)}
+vcode2 code2_source 0 {vdd * bit(code, 2)}
+vcode3 code3_source 0 {vdd * bit(code, 3)}
+vcode4 code4_source 0 {vdd * bit(code, 4)}
+vcode5 code5_source 0 {vdd * bit(code, 5)}
+rbias_en bias_en_source bias_en_in 100
+ren en_source en_in 100
+rclamp clamp_source clamp_in 100
+rpreload_en preload_en_source preload_en_in 100
+rarm arm_source arm_in 100
+rrun run_source run_in 100
+rhigh high_source high_in 100
+rcode0 code0_source code0_in 100
+rcode1 code1_source code1_in 100
+rcode2 code2_source code2_in 100
+rcode3 code3_source code3_in 100
+rcode4 code4_source code4_in 100
+rcode5 code5_source code5_in 100
+xbuf_bias_en bias_en_in 0 0 vdda vdda bias_en sky130_fd_sc_hd__buf_2
+xbuf_en en_in 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
+xbuf_clamp clamp_in 0 0 vdda vdda clamp sky130_fd_sc_hd__buf_2
+xbuf_preload_en preload_en_in 0 0 vdda vdda preload_en sky130_fd_sc_hd__buf_2
+xbuf_arm arm_in 0 0 vdda vdda arm sky130_fd_sc_hd__buf_2
+xbuf_run run_in 0 0 vdda vdda run sky130_fd_sc_hd__buf_2
+xbuf_high high_in 0 0 vdda vdda high sky130_fd_sc_hd__buf_2
+xbuf_code0 code0_in 0 0 vdda vdda code0 sky130_fd_sc_hd__buf_2
+xbuf_code1 code1_in 0 0 vdda vdda code1 sky130_fd_sc_hd__buf_2
+xbuf_code2 code2_in 0 0 vdda vdda code2 sky130_fd_sc_hd__buf_2
+xbuf_code3 code3_in 0 0 vdda vdda code3 sky130_fd_sc_hd__buf_2
+xbuf_code4 code4_in 0 0 vdda vdda code4 sky130_fd_sc_hd__buf_2
+xbuf_code5 code5_in 0 0 vdda vdda code5 sky130_fd_sc_hd__buf_2
+
+* RAMP, REGULATOR AND ARRAY
+* Wordline selects are held high, so every wordline stays low, and the bitlines are held at 0 V as in RAMP.
+xramp ibias vref bias_en arm run code0 code1 code2 code3 code4 code5 vramp ramp_done pbias vdda 0 sacra_ramp
+xreg vramp vpuf en clamp preload_en pbias vdda 0 sacra_regulator
+xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ high high high high high high high high high high high high high high high high
++ high high vpuf vdda 0 sacra_array
+
+* CELL STATES
+* A run without mismatch has perfectly symmetric cells, which stay at their metastable point and draw
+* crowbar current from vpuf. Weak pulls resolve every cell early in the ramp and carry no current after.
+.include cell_pulls.inc
+
+.save v(vpuf) v(vramp) v(ramp_done) v(xreg.gate) i(vdd)
+.control
+tran $&t_step $&t_stop
+
+* POWERED DOWN
+let off_from = t_bias/5
+meas tran off_supply avg i(vdd) from=$&off_from to=$&t_bias
+let off_current_ua = -off_supply*1e6
+
+* BIAS AND START
+let bias_end = t_ramp-10e-9
+meas tran vpuf_bias find v(vpuf) at=$&bias_end
+meas tran t150 when v(vpuf)=0.15 rise=1 from=$&t_ramp
+let vpuf_bias_mv = vpuf_bias*1e3
+let delay150_us = (t150-t_ramp)*1e6
+
+* LAG AT 10 AND 90 PERCENT
+meas tran domain10 when v(vpuf)=0.15 rise=1 from=$&t_ramp
+meas tran domain90 when v(vpuf)=1.35 rise=1 from=$&t_ramp
+meas tran ramp10 when v(vramp)=0.06 rise=1 from=$&t_ramp
+meas tran ramp90 when v(vramp)=0.54 rise=1 from=$&t_ramp
+let lag10_us = (domain10-ramp10)*1e6
+let lag90_us = (domain90-ramp90)*1e6
+let lag_change_us = lag10_us-lag90_us
+
+* RAMP SUPPLY
+meas tran done_time when v(ramp_done)=0.9 rise=1 from=$&t_ramp
+meas tran ramp_supply avg i(vdd) from=$&t_ramp to=$&done_time
+let ramp_supply_ua = -ramp_supply*1e6
+
+* DONE EDGES
+let high = v(ramp_done) gt 0.9
+let last = length(high)-1
+let steps = abs(high[1,last]-high[0,last-1])
+let done_edges = floor(mean(steps)*last+0.5)-1
+
+* SETTLE
+let settle_from = done_time+1e-6
+let settle_to = done_time+5e-6
+meas tran settle_pp pp v(vpuf) from=$&settle_from to=$&settle_to
+meas tran gate_settle find v(xreg.gate) at=$&settle_to
+let ripple_mv = settle_pp*1e3
+let gate_v = gate_settle
+print vpuf_bias_mv delay150_us lag10_us lag90_us lag_change_us done_edges ripple_mv gate_v ramp_supply_ua off_current_ua
+
+set wr_singlescale
+set wr_vecnames
+wrdata vpuf.txt v(vpuf)
+.endc

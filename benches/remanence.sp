@@ -1,0 +1,27 @@
+* SACRA remanence: write a pattern, power down, power up at once, then the same with the inverse
+.include ../spice/sacra_macro.sp
+.include ../spice/sacra_analog.sp
+.include ../spice/sacra_regulator.sp
+.include ../spice/sacra_array.sp
+.include ../spice/sacra_column.sp
+.include ../build/cosim/ctrl_host_remanence.inc
+.include clock_logic.inc
+.include macro_pins.inc
+.include macro_host.inc
+
+.param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+* The step limit stays under the co-simulation output delay. The event-driven parts
+* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
+* as in the analog-only benches.
+.option xtrtol=7
+.tran 100n 115u 0 11n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+.endc
+.end

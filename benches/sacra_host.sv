@@ -1,0 +1,102 @@
+`timescale 1ns / 1ps
+
+// Memory-port host that starts the macro and writes and reads patterns through the port.
+module sacra_host (
+  input  logic clk, busy, dout_valid,
+  output logic start, hold, mem_en, mem_we,
+  output logic [5:0] mem_addr,
+  output logic [3:0] mem_wdata
+);
+
+  // Checkerboard: power up, write the pattern, read it, write the inverse, read it.
+  // Remanence: power up, write the pattern, power down, power up, write the inverse,
+  // power down, power up.
+  typedef enum logic [2:0] {WAIT_OFF, START, READOUT, WRITE, READ, RELEASE, IDLE} step_t;
+
+  step_t step;
+  logic [6:0] count;
+  logic [1:0] pass;                               // pattern in use: 0 checkerboard, 1 inverse
+  logic [1:0] powerups;
+  logic seen_busy;
+
+  function automatic logic [3:0] pattern(input logic [5:0] address, input logic inverse);
+    return {4{address[2] ^ address[0] ^ inverse}};
+  endfunction
+
+  initial begin
+    step = WAIT_OFF;
+    {start, hold, mem_en, mem_we, mem_addr, mem_wdata} = '0;
+    {count, pass, powerups, seen_busy} = '0;
+  end
+
+  // Inputs change at the falling edge, half a period ahead of the rising edge that samples them.
+  always @(negedge clk) begin
+    start  <= 1'b0;
+    mem_en <= 1'b0;
+    mem_we <= 1'b0;
+    case (step)
+      WAIT_OFF: begin
+        seen_busy <= seen_busy || busy;
+        if (seen_busy && !busy) begin
+          count <= count + 1;
+          if (count == 7'd3) step <= START;
+        end
+      end
+      START: begin
+        start <= 1'b1;
+        hold  <= 1'b1;
+        count <= '0;
+        powerups <= powerups + 1;
+        step  <= READOUT;
+      end
+      READOUT:
+        if (dout_valid) begin
+          count <= count + 1;
+          if (count == 7'd63) begin
+            count <= '0;
+`ifdef REMANENCE
+            if (powerups == 2'd3) step <= IDLE;
+            else step <= WRITE;
+`else
+            step <= WRITE;
+`endif
+          end
+        end
+      WRITE: begin
+        mem_en    <= 1'b1;
+        mem_we    <= 1'b1;
+        mem_addr  <= count[5:0];
+        mem_wdata <= pattern(count[5:0], pass[0]);
+        count     <= count + 1;
+        if (count == 7'd63) begin
+          count <= '0;
+`ifdef REMANENCE
+          step <= RELEASE;
+`else
+          step <= READ;
+`endif
+        end
+      end
+      READ: begin
+        mem_en   <= count < 7'd64;
+        mem_addr <= count[5:0];
+        count    <= count + 1;
+        if (count == 7'd70) begin
+          count <= '0;
+          pass  <= pass + 1;
+          if (pass == 2'd1) step <= IDLE;
+          else step <= WRITE;
+        end
+      end
+      RELEASE: begin
+        hold      <= 1'b0;
+        pass      <= pass + 1;
+        seen_busy <= 1'b1;
+        count     <= '0;
+        step      <= WAIT_OFF;
+      end
+      default: ;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,25 @@
+* SACRA supply current powered down, logic as kit cells
+.include ../spice/sacra_macro.sp
+.include ../spice/sacra_analog.sp
+.include ../spice/sacra_regulator.sp
+.include ../spice/sacra_array.sp
+.include ../spice/sacra_column.sp
+.include ctrl_gates.inc
+.include clock_analog.inc
+.include macro_bench.inc
+.include host_idle.inc
+
+* The reset runs the erase, after which the macro sits in OFF with the clock and the bias sink still running.
+.param temp_code=85 t_cold=0 t_hot=60 ramp_mode=0
+.param t_start=1 hold_level=0
+
+.save i(vdda) i(vccd) v(busy)
+
+* The step is held to 2 ns. With longer steps the solver crosses a clock edge in one step,
+* the counter flops see their own new outputs and the gate-level sequence goes wrong.
+.tran 20n 8u 0 2n
+.meas tran busy_end when v(busy)={vdd/2} fall=last
+.meas tran vdda_ua avg par('-i(vdda)*1e6') from=6u to=8u
+.meas tran vccd_ua avg par('-i(vccd)*1e6') from=6u to=8u
+.meas tran supply_ua param='vdda_ua+vccd_ua'
+.end

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each case below was worked by hand through the plan at its worst corner, with real loads, and the plan was changed where it failed. No limit was eased. The last column names the bench or test that now shows the case. A second review of the plan added the strobe-order case at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With the ramp on the non-inverting input, a rise in the feedback lowers the pass gate, so the loop runs away to a rail.
+     - serious
+     - The feedback drives the non-inverting input and the ramp the inverting one, because the pass device inverts.
+     - pm prints ``loop_sign`` (own row ``loop_sign``); the planted fault ``swap_amp_inputs`` must fail ``loop_phase_margin``.
+   * - DR-2
+     - Every ramp starts with the pass gate at vdda and both inputs at 0 V, so the amplifier slews for microseconds before the domain moves.
+     - serious
+     - The ramp capacitor rests on a pedestal of about 10 mV through a 10 us BIAS state, and the pre-load keeps the pass device conducting.
+     - ramp10 prints ``vpuf_bias_mv`` and ``delay150_us`` at every corner (own rows ``bias_pedestal`` and ``ramp_start``).
+   * - DR-3
+     - With the divider as the only load, the pass current grows ninefold along the ramp and the loop lag shrinks, which shortens the 10 us ramp.
+     - serious
+     - A 50 uA pre-load from BIAS to the end of SETTLE, a 1% mirror budget and a 0.1 us lag-difference budget.
+     - ramp10 prints ``lag10_us`` and ``lag90_us``; pm runs with the pre-load on and off.
+   * - DR-4
+     - The free-running clock, the bias sink and logic leakage add up to 2.5 uA powered down.
+     - serious
+     - One clock-gate cell stops the controller clock in OFF, and the bias pin is disconnected and held at vssa.
+     - sleep prints the share of each supply with the clock and the bias sink connected.
+   * - DR-5
+     - After a plain power-down, a node that held 1 keeps 0.1 to 0.45 V for hundreds of microseconds at -40 C, so the next power-up repeats the last written state.
+     - serious
+     - POWER_DOWN raises every wordline with the bitlines held at 0 V while the domain falls, and the same erase runs after a reset.
+     - remanence at ss_cold (own row ``remanence_fhd``: readout distance to the written pattern at least 0.4).
+   * - DR-6
+     - Bisection of one device offset alone returns an arbitrary weight for a symmetric cell.
+     - serious
+     - Weights are taken against a reference device held at +20 mV.
+     - Not built yet: the model and its unit test are listed in ``signoff/pending``.
+   * - DR-7
+     - Whole-macro runs at 20 MHz were estimated at hours of CPU time for CI.
+     - serious
+     - One access per clock, 1 ns edges, forced 10 us ramps where the row allows, no clock in the ramp benches.
+     - The simulation-cost table in the README, measured on this design.
+   * - DR-8
+     - A comparator that only clamps the ramp chatters around vref.
+     - moderate
+     - The comparator sets a latch that only the re-arm in BIAS clears, and the latch connects vref to the capacitor.
+     - ramp and vfinal benches print ``done_edges`` and ``ripple_mv`` (own rows ``ramp_done_edges`` and ``settled_done_edges``).
+   * - DR-9
+     - A regular PMOS input pair has no tail headroom at 0.6 V common mode at -40 C and 1.71 V.
+     - moderate
+     - Low-threshold PMOS input pair.
+     - amp_cm at sf_cold and ss_cold (own row ``amp_gain``).
+   * - DR-10
+     - The pass device was sized at the ss corner, but sf has the slowest PMOS.
+     - moderate
+     - Pass device sized for 150 uA at 150 mV dropout at sf_cold with its gate at 0.4 V or above.
+     - vfinal and pm print ``gate_v``.
+   * - DR-11
+     - Two clocks an access made the readout 128 cycles.
+     - minor
+     - One access per clock.
+     - powerup prints ``readout_cycles`` (own row ``readout_cycles``).
+   * - SR-1
+     - At the edge that ends an access, precharge could resume before the sense amplifier isolates, and a row could open while another is still on, once the strobes have different gate and wire delays.
+     - serious
+     - Interlocks in the column periphery: a new column select passes a latch that is open only while the sense amplifiers are in reset, and precharge waits for sae and for every mux to be off. The controller turns a wordline on only at a falling edge and off only at a rising edge, so rows change while every wordline is off.
+     - A gate-level development deck of the controller and column found two such skews, both fixed in the column (notes ``column-select-race`` and ``precharge-before-isolation``). The memory-port bench with the controller as kit cells (``benches/strobe.sp``, a long run outside CI) has not finished a run yet, and the case with routed wire delays waits for the controller's layout. Both are listed in ``signoff/pending``.
