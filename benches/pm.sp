@@ -36,7 +36,9 @@ bload vpuf 0 i={iload}*min(1, max(v(vpuf), 0)/0.1)
 * CELL STATES
 .include cell_pulls.inc
 .include cell_nodesets.inc
-.nodeset v(vpuf)={vpuf} v(xreg.vfb)={0.4*vpuf}
+* The pass gate's hint keeps Newton off the solution with the gate at 0 V and every cell
+* metastable, which it found at ff_hot once the second stage was widened.
+.nodeset v(vpuf)={vpuf} v(xreg.vfb)={0.4*vpuf} v(xreg.gate)=0.8
 
 * INJECTION
 iinject 0 xreg.gate dc 0 ac 0

@@ -80,6 +80,10 @@ let off_current_ua = -off_supply*1e6
 * BIAS AND START
 let bias_end = t_ramp-10e-9
 meas tran vpuf_bias find v(vpuf) at=$&bias_end
+meas tran vramp_bias find v(vramp) at=$&bias_end
+meas tran vpuf_bias_peak max v(vpuf) from=$&t_bias to=$&t_ramp
+let vpuf_bias_peak_mv = vpuf_bias_peak*1e3
+let pedestal_mv = vramp_bias*1e3
 meas tran t150 when v(vpuf)=0.15 rise=1 from=$&t_ramp
 let vpuf_bias_mv = vpuf_bias*1e3
 let delay150_us = (t150-t_ramp)*1e6
@@ -111,7 +115,7 @@ meas tran settle_pp pp v(vpuf) from=$&settle_from to=$&settle_to
 meas tran gate_settle find v(xreg.gate) at=$&settle_to
 let ripple_mv = settle_pp*1e3
 let gate_v = gate_settle
-print vpuf_bias_mv delay150_us lag10_us lag90_us lag_change_us done_edges ripple_mv gate_v ramp_supply_ua off_current_ua
+print vpuf_bias_mv vpuf_bias_peak_mv pedestal_mv delay150_us lag10_us lag90_us lag_change_us done_edges ripple_mv gate_v ramp_supply_ua off_current_ua
 
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each case below was worked by hand through the plan at its worst corner, with real loads, and the plan was changed where it failed. No limit was eased. The last column names the bench or test that now shows the case. A second review of the plan added the strobe-order case at the end.
+The plan was reviewed before any circuit was drawn. Each case below was worked by hand through the plan at its worst corner, with real loads, and the plan was changed where it failed. No limit was eased. The last column names the bench or test that now shows the case. A second review of the plan added three cases at the end (SR-1 to SR-3).
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
      - Every ramp starts with the pass gate at vdda and both inputs at 0 V, so the amplifier slews for microseconds before the domain moves.
      - serious
      - The ramp capacitor rests on a pedestal of about 10 mV through a 10 us BIAS state, and the pre-load keeps the pass device conducting.
-     - ramp10 prints ``vpuf_bias_mv`` and ``delay150_us`` at every corner (own rows ``bias_pedestal`` and ``ramp_start``).
+     - ramp10 prints ``vpuf_bias_mv``, its peak through BIAS ``vpuf_bias_peak_mv`` and ``delay150_us`` at every corner (own rows ``bias_pedestal``, ``bias_peak`` and ``ramp_start``).
    * - DR-3
      - With the divider as the only load, the pass current grows ninefold along the ramp and the loop lag shrinks, which shortens the 10 us ramp.
      - serious
@@ -72,3 +72,13 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
      - serious
      - Interlocks in the column periphery: a new column select passes a latch that is open only while the sense amplifiers are in reset, and precharge waits for sae and for every mux to be off. The controller turns a wordline on only at a falling edge and off only at a rising edge, so rows change while every wordline is off.
      - A gate-level development deck of the controller and column found two such skews, both fixed in the column (notes ``column-select-race`` and ``precharge-before-isolation``). The memory-port bench with the controller as kit cells (``benches/strobe.sp``, a long run outside CI) has not finished a run yet, and the case with routed wire delays waits for the controller's layout. Both are listed in ``signoff/pending``.
+   * - SR-2
+     - The amplifier sees only the pedestal in BIAS, so the pass gate may not reach conduction before RAMP, and the domain then starts with a step; a domain that rises in BIAS can resolve cells before the ramp.
+     - serious
+     - A turn-on assist brings the pass gate to conduction in BIAS, the second stage leaves the input pair saturated at 0 V input, and the ramp capacitor is emptied while the bias is off, so BIAS charges it from 0 V to the pedestal (notes ``regulator-start``, ``second-stage-headroom`` and ``bias-overshoot``).
+     - ramp10 at every corner: own rows ``bias_peak`` (vpuf at most 40 mV through BIAS) and ``ramp_start`` (delay to 150 mV at most 1.5 us).
+   * - SR-3
+     - If the erase failed in a fifth of the cells, the readout would still differ from the written pattern in 0.4 of the bits, so the distance row alone passes while two power-ups of one chip differ in about 51 bits.
+     - serious
+     - None in the circuit; the bench compares the two readouts themselves.
+     - remanence at ss_cold writes the pattern, powers down and up, writes the inverse, powers down and up, all in one run, and prints ``pair_bits``, the bits in which the two readouts differ. Own row ``remanence_pair`` (at most 2 of 256) runs it on two mismatch samples. The run without mismatch (own row ``remanence_fhd``) reads the written data back, because the erase leaves the two nodes of a cell 0.12 uV apart and nothing else breaks the tie in a symmetric cell; it is listed in ``signoff/pending`` (note ``remanence-nominal``).

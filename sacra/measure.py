@@ -266,6 +266,8 @@ def main(argv=None):
     written.add_argument("file")
     written.add_argument("--blocks", required=True, help="one entry a block of 64 words: checker, inverse, or skip")
     written.add_argument("--figure", choices=("errors", "fhd"), default="errors")
+    written.add_argument("--pair", action="store_true",
+                         help="also print pair_bits, the bits in which the first two compared blocks differ")
     distance = commands.add_parser("fhd", help="fractional Hamming distance between two readouts")
     distance.add_argument("first")
     distance.add_argument("second")
@@ -297,6 +299,10 @@ def main(argv=None):
             else:
                 for read, expected in pairs:
                     print(f"pattern_fhd = {fhd(response(read), response(expected)):.6g}")
+            if args.pair:
+                if len(pairs) < 2:
+                    raise MeasureError("pair_bits needs two compared blocks")
+                print(f"pair_bits = {hamming(response(pairs[0][0]), response(pairs[1][0]))}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

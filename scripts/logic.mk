@@ -1,15 +1,7 @@
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-SC_HD_MODELS := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: cosim gates
-
-# CO-SIMULATION
-cosim: build/cosim/sacra_ctrl.vvp
-
-build/cosim/sacra_ctrl.vvp: rtl/sacra_ctrl.sv benches/sacra_ctrl_cosim.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sacra_ctrl_cosim -o $@ $(SC_HD_MODELS) $^
+.PHONY: gates
 
 # GATE NETLIST
 gates: build/gate/sacra_ctrl.spice

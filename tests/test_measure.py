@@ -288,6 +288,26 @@ def test_pattern_errors_counted_in_compared_blocks(tmp_path, capsys):
     assert capsys.readouterr().out.split() == ["pattern_fhd", "=", "1", "pattern_fhd", "=", "0.992188"]
 
 
+def test_pair_bits_counts_readouts_that_differ(tmp_path, capsys):
+    # Two readouts of one response after opposite patterns: 3 bits differ, in either order.
+    rng = np.random.default_rng(5)
+    first = rng.integers(0, 2, (64, 4))
+    second = first.copy()
+    second[0, 0] ^= 1
+    second[31, 3] ^= 1
+    second[63, 1] ^= 1
+    for a, b in ((first, second), (second, first)):
+        path = write_table(tmp_path / "readout.txt", clocked_readout(np.vstack([rng.integers(0, 2, (64, 4)), a, b])))
+        assert measure.main(["pattern", str(path), "--blocks", "skip,checker,inverse", "--figure", "fhd", "--pair"]) == 0
+        assert capsys.readouterr().out.split()[-3:] == ["pair_bits", "=", "3"]
+
+
+def test_pair_bits_needs_two_blocks(tmp_path, capsys):
+    path = write_table(tmp_path / "readout.txt", clocked_readout(np.zeros((128, 4), int)))
+    assert measure.main(["pattern", str(path), "--blocks", "skip,checker", "--figure", "fhd", "--pair"]) == 1
+    assert "two compared blocks" in capsys.readouterr().err
+
+
 def test_pattern_refuses_wrong_word_count(tmp_path, capsys):
     path = write_table(tmp_path / "readout.txt", clocked_readout(np.zeros((100, 4), int)))
     assert measure.main(["pattern", str(path), "--blocks", "skip,checker"]) == 1

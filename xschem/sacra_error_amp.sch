@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l3 lab=en}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l4 lab=vss}
 T {enable inverter} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=XEIp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=XEIp L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l6 lab=en_b}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l7 lab=en}
@@ -29,13 +29,13 @@ C {devices/lab_pin.sym} 1060 30 0 0 {name=l10 lab=bias}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 lab=en}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
 T {gate for low pbias} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 0 0 0 {name=MGP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 0 0 0 {name=MGP L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -30 0 0 {name=l13 lab=bias}
 C {devices/lab_pin.sym} 1380 30 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l15 lab=en_b}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l16 lab=vdda}
 T {gate for high pbias} 1400 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MGU L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MGU L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l18 lab=bias}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l19 lab=en}
@@ -77,12 +77,12 @@ C {devices/lab_pin.sym} 1060 250 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l43 lab=mirror}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l44 lab=vss}
 T {matches MLA} 1080 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 220 0 0 {name=MS2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 220 0 0 {name=MS2 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 190 0 0 {name=l45 lab=out}
 C {devices/lab_pin.sym} 1380 250 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1340 220 0 0 {name=l47 lab=stage1}
 C {devices/lab_pin.sym} 1380 220 0 0 {name=l48 lab=vss}
-T {gate pole far above crossover} 1400 260 0 0 0.2 0.2 {}
+T {wide: Vgs at 10 uA stays under the pair headroom at 0 V input} 1400 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 220 0 0 {name=MS2L L=1 W=72 nf=144 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 190 0 0 {name=l49 lab=vdda}
 C {devices/lab_pin.sym} 1700 250 0 0 {name=l50 lab=out}
@@ -136,3 +136,4 @@ C {devices/lab_pin.sym} 1700 440 0 0 {name=l81 lab=vdda}
 T {open once the pass device conducts} 1720 480 0 0 0.2 0.2 {}
 T {While the replica carries less than about 10 uA of pass current the loop is open, because the pass device is cut off.} 400 1200 0 0 0.3 0.3 {}
 T {The assist then charges stage1, so the gate leaves vdda in a few microseconds; in regulation it is off.} 400 1240 0 0 0.3 0.3 {}
+T {PMOS devices here are 0.18 um long or more: off at ff, 85 C, the 0.15 um bin leaks about 44 nA/um and the 0.18 um bin about 2 nA/um (sleep current).} 140 -120 0 0 0.25 0.25 {}

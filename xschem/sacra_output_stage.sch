@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l2 lab=vpuf}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l3 lab=gate}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l4 lab=vdda}
 T {150 uA at 150 mV dropout, gate above 0.4 V at sf_cold} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MOFF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MOFF L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l6 lab=gate}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l7 lab=en}
@@ -97,10 +97,11 @@ C {devices/lab_pin.sym} 2340 250 0 0 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 2300 220 0 0 {name=l53 lab=preload_en}
 C {devices/lab_pin.sym} 2340 220 0 0 {name=l54 lab=vss}
 T {enable inverter} 2360 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 220 0 0 {name=XPIp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 220 0 0 {name=XPIp L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2660 190 0 0 {name=l55 lab=vdda}
 C {devices/lab_pin.sym} 2660 250 0 0 {name=l56 lab=preload_en_b}
 C {devices/lab_pin.sym} 2620 220 0 0 {name=l57 lab=preload_en}
 C {devices/lab_pin.sym} 2660 220 0 0 {name=l58 lab=vdda}
 T {enable inverter} 2680 260 0 0 0.2 0.2 {}
 T {The pre-load switches the mirror gate, not the drain, so the sink has no series drop near 0 V.} 400 800 0 0 0.3 0.3 {}
+T {PMOS devices here are 0.18 um long or more: off at ff, 85 C, the 0.15 um bin leaks about 44 nA/um and the 0.18 um bin about 2 nA/um (sleep current).} 140 -120 0 0 0.25 0.25 {}

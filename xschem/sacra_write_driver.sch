@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=Minvert_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=Minvert_p L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {data inverter} 140 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l1 lab=wdata_n}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=wdata}
@@ -46,3 +46,4 @@ C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=we}
 C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=wdata}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vss}
+T {PMOS devices here are 0.18 um long or more: off at ff, 85 C, the 0.15 um bin leaks about 44 nA/um and the 0.18 um bin about 2 nA/um (sleep current).} 140 -120 0 0 0.25 0.25 {}
