@@ -1,6 +1,6 @@
 final domain voltage, settled state
 
-.param code=45 cell_high=1.5
+.param code=45
 .func bit(x, k) {floor(x / pow(2, k)) - 2 * floor(x / pow(2, k + 1))}
 .include ../spice/sacra_regulator.sp
 .include ../spice/sacra_array.sp
