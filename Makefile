@@ -10,7 +10,7 @@ BENCH ?= ramp10
 CORNER ?= tt
 CONFIG ?= signoff/sacra.toml
 
-.PHONY: all build netlists views symbols test sim signoff long clean
+.PHONY: all build netlists views symbols test sim signoff long plots clean
 
 all: build
 
@@ -43,6 +43,11 @@ signoff: build
 # Benches too long for CI, one corner at a time.
 long: build
 	signoff sim benches/long.toml $(BENCH) --corner $(CORNER)
+
+# The datasheet plot, from the ramp runs of the last whole sign-off (needs the plot extra:
+# python3 -m pip install -e '.[plot]').
+plots:
+	python3 scripts/plot_ramps.py build/signoff/sacra/spec --out doc/ramps.png
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@
 * would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
 * as in the analog-only benches.
 .option xtrtol=7
-.tran 100n 49u 0 11n
+.tran 100n 51u 0 11n
 
 .control
 set wr_singlescale

@@ -1,4 +1,5 @@
 * SACRA power-up readout after a forced 10 us ramp
+* The run ends 2 us after the readout at ss_cold, the slowest ramp.
 .include ../spice/sacra_macro.sp
 .include ../spice/sacra_analog.sp
 .include ../spice/sacra_regulator.sp
@@ -19,7 +20,7 @@
 * would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
 * as in the analog-only benches.
 .option xtrtol=7
-.tran 100n 36u 0 11n
+.tran 100n 38u 0 11n
 
 .control
 set wr_singlescale

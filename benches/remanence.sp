@@ -11,7 +11,7 @@
 
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
 
-.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf)
 * The step limit stays under the co-simulation output delay. The event-driven parts
 * would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
 * as in the analog-only benches.
@@ -23,5 +23,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+* The domain held up after the last readout: an analog figure that the mismatch moves.
+meas tran vpuf_v find v(vpuf) at=114u
 .endc
 .end

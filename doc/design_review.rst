@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
      - After a plain power-down, a node that held 1 keeps 0.1 to 0.45 V for hundreds of microseconds at -40 C, so the next power-up repeats the last written state.
      - serious
      - POWER_DOWN raises every wordline with the bitlines held at 0 V while the domain falls, and the same erase runs after a reset.
-     - remanence at ss_cold (own row ``remanence_fhd``: readout distance to the written pattern at least 0.4).
+     - remanence at ss_cold (own row ``remanence_fhd``: readout distance to the written pattern at least 0.4). Not met: the whole macro still reads back the written data after its power-down, with and without mismatch, while the regulator, ramp and array alone pull both nodes of each cell to within 0.12 uV of each other; the cause is open and both remanence rows are listed in ``signoff/pending`` (note ``remanence-erase``).
    * - DR-6
      - Bisection of one device offset alone returns an arbitrary weight for a symmetric cell.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
      - At the edge that ends an access, precharge could resume before the sense amplifier isolates, and a row could open while another is still on, once the strobes have different gate and wire delays.
      - serious
      - Interlocks in the column periphery: a new column select passes a latch that is open only while the sense amplifiers are in reset, and precharge waits for sae and for every mux to be off. The controller turns a wordline on only at a falling edge and off only at a rising edge, so rows change while every wordline is off.
-     - A gate-level development deck of the controller and column found two such skews, both fixed in the column (notes ``column-select-race`` and ``precharge-before-isolation``). The memory-port bench with the controller as kit cells (``benches/strobe.sp``, a long run outside CI) has not finished a run yet, and the case with routed wire delays waits for the controller's layout. Both are listed in ``signoff/pending``.
+     - A gate-level development deck of the controller and column found two such skews, both fixed in the column (notes ``column-select-race`` and ``precharge-before-isolation``). The memory-port bench with the controller as kit cells (``benches/strobe.sp``, a long run outside CI) read 0 errors at tt, with precharge starting 0.44 ns after the sense amplifiers decide at the tightest; the slow and fast corners have not been run, and the case with routed wire delays waits for the controller's layout. Both are listed in ``signoff/pending``.
    * - SR-2
      - The amplifier sees only the pedestal in BIAS, so the pass gate may not reach conduction before RAMP, and the domain then starts with a step; a domain that rises in BIAS can resolve cells before the ramp.
      - serious
@@ -80,5 +80,5 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
    * - SR-3
      - If the erase failed in a fifth of the cells, the readout would still differ from the written pattern in 0.4 of the bits, so the distance row alone passes while two power-ups of one chip differ in about 51 bits.
      - serious
-     - None in the circuit; the bench compares the two readouts themselves.
-     - remanence at ss_cold writes the pattern, powers down and up, writes the inverse, powers down and up, all in one run, and prints ``pair_bits``, the bits in which the two readouts differ. Own row ``remanence_pair`` (at most 2 of 256) runs it on two mismatch samples. The run without mismatch (own row ``remanence_fhd``) reads the written data back, because the erase leaves the two nodes of a cell 0.12 uV apart and nothing else breaks the tie in a symmetric cell; it is listed in ``signoff/pending`` (note ``remanence-nominal``).
+     - None in the circuit for the case itself; the bench compares the two readouts themselves.
+     - remanence at ss_cold writes the pattern, powers down and up, writes the inverse, powers down and up, all in one run, and prints ``pair_bits``, the bits in which the two readouts differ. Own row ``remanence_pair`` (at most 2 of 256) runs it on two mismatch samples, each one run with one draw. It reads 256 in both samples: the erase fails in the whole macro (DR-5 above), and the row is listed in ``signoff/pending``.

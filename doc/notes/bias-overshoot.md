@@ -11,4 +11,4 @@ Nothing emptied the ramp capacitor while the bias was off. It started BIAS at wh
 - A switch (MVD, nfet 0.42/0.5) holds vramp at vss while bias_en is low, so BIAS always starts the capacitor from 0 V and the pedestal charges it from below.
 - The pedestal resistor is back to about 10 mV (57 um), as the plan sets it. At 13 mV the domain sat at 43.6 mV at the end of BIAS at fs_hot once the loop regulated there (see the second-stage note).
 
-After the fix the peak equals the end value at every corner: 24.3 to 33.2 mV, fs_hot highest (ramp10, schematic). A row of the project's own, `bias_peak`, holds the peak at 40 mV at every corner.
+After the fix the peak equals the end value at every corner: 24.5 to 33.6 mV, fs_hot highest (ramp10, schematic, CI run of commit 46b1dd8). A row of the project's own, `bias_peak`, holds the peak at 40 mV at every corner.

@@ -9,3 +9,5 @@ An operating point of the analog top in its OFF state at ff_hot listed every dev
 ## Fix
 
 Every PMOS of 0.15 um in the cells on vdda (ramp generator, error amplifier and output stage enables, precharge, column mux, sense amplifier, write driver, wordline driver) is now 0.18 um long. The bit cell keeps its 0.15 um devices, which sit on vpuf at 0 V when off. The same operating point now gives 0.10 uA from vdda.
+
+The whole macro then reads 0.311 uA powered down at ff_hot: vdda 0.103 uA, vccd 0.208 uA (sleep, schematic, CI run of commit 46b1dd8).

@@ -12,4 +12,4 @@ A faster loop trades directly against phase margin (0.04 us of lag change at 41 
 
 ## Later
 
-Once the second stage no longer starved the input pair (see the second-stage note), the lag change at ff_hot fell to 0.085 us, inside the 0.1 us budget, with the pedestal back at about 10 mV (ramp10, schematic).
+Once the second stage no longer starved the input pair (see the second-stage note), the lag change at ff_hot fell to 0.085 us, inside the 0.1 us budget, with the pedestal back at about 10 mV (ramp10, schematic, CI run of commit 46b1dd8).

@@ -9,3 +9,5 @@ The bench, not the regulator. Its operating point held the high node of every ce
 ## Fix
 
 The initial condition holds only the low node of each cell, and the high node follows the domain. The same sample then starts settled at 1.5253 V with 16 nV of ripple.
+
+Over the 50 samples the final voltage is then 1.4853 to 1.5259 V (vfinal, schematic, CI run of commit 46b1dd8).

@@ -1,0 +1,13 @@
+# Checkerboard: whole words not written at ff_hot and fs_hot (open)
+
+The checkerboard bench read 8 wrong bits at ff_hot and 4 at fs_hot, 0 at tt and sf_cold (checker, schematic, CI run of commit 46b1dd8). At ss_cold the run ended before its last word; that is the bench's fault and is mended below.
+
+## What was found
+
+- Every error is a whole word of four bits: address 12 after the checkerboard and address 56 after the inverse at ff_hot, address 21 after the inverse at fs_hot. In each case the expected word is all ones and the word read is all zeros, the data that the cells held before that write (the power-up state of a run without mismatch, or the checkerboard before the inverse). That fits a write that failed to flip its four cells; a read that returned zeros would look the same, and the run saved nothing to tell the two apart.
+- The same bench on the design before the 0.18 um PMOS change (commit 8175c39, development run) read 17 wrong bits at ff_hot, so that change did not cause the failure.
+- A probed rerun at ff_hot, to look at the wordline, write enable and cell nodes of the failing word, saved the wrong vectors and gave nothing to read; it did reproduce the same 8 errors, so the failure is repeatable.
+
+## Fix
+
+Not made yet for the writes: the cause is open, and `checkerboard` stays in `signoff/pending` with its figures. The ss_cold run now lasts to 51 us, and the powerup bench to 38 us, which had also ended 3 words short in one ss_cold sample: the slow corner's ramp starts the readout later.
