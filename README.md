@@ -18,7 +18,7 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Schematic figures from the CI run of commit 46b1dd8 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), whose verdict was SIGNOFF FAIL: besides the rows listed as not built, the checkerboard and powerup runs at ss_cold ended before their last words, and the remanence rows and the checkerboard at ff_hot and fs_hot missed. The two benches now run longer (see the note on the checkerboard); the whole of CI has not been run again since. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
+Schematic figures from the CI run of commit 46b1dd8 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), whose verdict was SIGNOFF FAIL: besides the rows listed as not built, the checkerboard and powerup runs at ss_cold ended before their last words, and the remanence rows and the checkerboard at ff_hot and fs_hot missed. The two benches now run longer: rerun at ss_cold with the decks of commit 539ded2 (development runs, schematic), checker read 0 errors and powerup 64 words with 0 mismatches in its nominal run and both samples. The whole of CI has not been run again since. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | At tt | Worst, where | Status |
 |---|---|---|---|---|---|

@@ -10,4 +10,4 @@ The checkerboard bench read 8 wrong bits at ff_hot and 4 at fs_hot, 0 at tt and 
 
 ## Fix
 
-Not made yet for the writes: the cause is open, and `checkerboard` stays in `signoff/pending` with its figures. The ss_cold run now lasts to 51 us, and the powerup bench to 38 us, which had also ended 3 words short in one ss_cold sample: the slow corner's ramp starts the readout later.
+Not made yet for the writes: the cause is open, and `checkerboard` stays in `signoff/pending` with its figures. The ss_cold run now lasts to 51 us, and the powerup bench to 38 us, which had also ended 3 words short in one ss_cold sample: the slow corner's ramp starts the readout later. Rerun at ss_cold with the longer decks (development runs, schematic), checker read 0 errors, and powerup 64 words with 0 mismatches in its nominal run and both samples.
