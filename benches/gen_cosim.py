@@ -35,9 +35,6 @@ ARRANGEMENTS = {
     "ctrl_host_remanence": ("sacra_ctrl_host_view",
                             [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
                              ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS)]),
-    "ctrl_pair": ("sacra_ctrl_pair_view",
-                  [("sacra_ctrl", "a_", CTRL_INPUTS, CTRL_OUTPUTS),
-                   ("sacra_ctrl", "b_", CTRL_INPUTS, CTRL_OUTPUTS)]),
 }
 
 

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
      - After a plain power-down, a node that held 1 keeps 0.1 to 0.45 V for hundreds of microseconds at -40 C, so the next power-up repeats the last written state.
      - serious
      - POWER_DOWN raises every wordline with the bitlines held at 0 V while the domain falls, and the same erase runs after a reset.
-     - remanence at ss_cold (own row ``remanence_fhd``: readout distance to the written pattern at least 0.4). Not met: the whole macro still reads back the written data after its power-down, with and without mismatch, while the regulator, ramp and array alone pull both nodes of each cell to within 0.12 uV of each other; the cause is open and both remanence rows are listed in ``signoff/pending`` (note ``remanence-erase``).
+     - remanence at ss_cold (own row ``remanence_fhd``: readout distance to the written pattern at least 0.4), met at 0.473 to 0.504 on two mismatch samples (development run). The first whole-macro runs read the written data back: the amplifier turned off before the wordlines rose, and the wordline drivers, which run from vpuf, had no supply left. The controller now turns the amplifier off one clock into ERASE (note ``remanence-erase``).
    * - DR-6
      - Bisection of one device offset alone returns an arbitrary weight for a symmetric cell.
      - serious
@@ -81,4 +81,4 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
      - If the erase failed in a fifth of the cells, the readout would still differ from the written pattern in 0.4 of the bits, so the distance row alone passes while two power-ups of one chip differ in about 51 bits.
      - serious
      - None in the circuit for the case itself; the bench compares the two readouts themselves.
-     - remanence at ss_cold writes the pattern, powers down and up, writes the inverse, powers down and up, all in one run, and prints ``pair_bits``, the bits in which the two readouts differ. Own row ``remanence_pair`` (at most 2 of 256) runs it on two mismatch samples, each one run with one draw. It reads 256 in both samples: the erase fails in the whole macro (DR-5 above), and the row is listed in ``signoff/pending``.
+     - remanence at ss_cold writes the pattern, powers down and up, writes the inverse, powers down and up, all in one run, and prints ``pair_bits``, the bits in which the two readouts differ. Own row ``remanence_pair`` (at most 2 of 256) runs it on two mismatch samples, each one run with one draw. With the erase fix of DR-5 it reads 11 and 22 (development run): still open, and listed in ``signoff/pending``.

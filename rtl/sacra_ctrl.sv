@@ -161,10 +161,10 @@ module sacra_ctrl (
         ramp_run <= 1'b1;
       end
       if (state == SETTLE && last) preload_en <= 1'b0;
-      if (next == ERASE) begin
-        amp_en   <= 1'b0;
-        ramp_run <= 1'b0;
-      end
+      // The wordlines rise half a clock into ERASE, from the regulated domain; the
+      // amplifier turns off one clock into ERASE, so vpuf falls under raised wordlines.
+      if (next == ERASE) ramp_run <= 1'b0;
+      if (state == ERASE) amp_en <= 1'b0;
       if (next == CLAMP) clamp <= 1'b1;
       if (next == OFF) bias_en <= 1'b0;
 

@@ -268,20 +268,21 @@ def main(argv=None):
     written.add_argument("--figure", choices=("errors", "fhd"), default="errors")
     written.add_argument("--pair", action="store_true",
                          help="also print pair_bits, the bits in which the first two compared blocks differ")
-    distance = commands.add_parser("fhd", help="fractional Hamming distance between two readouts")
-    distance.add_argument("first")
-    distance.add_argument("second")
+    distance = commands.add_parser("cells", help="fractional Hamming distance between the probed cells of two arrays")
+    distance.add_argument("file")
+    distance.add_argument("--arrays", nargs=2, required=True, metavar="PREFIX", help="instance paths of the two arrays")
+    distance.add_argument("--supplies", nargs=2, required=True, metavar="NODE", help="domain node of each array")
     distance.add_argument("--name", default="fhd")
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "fhd":
-            first, second = (response(sample_words(read_table(path))) for path in (args.first, args.second))
-            print(f"{args.name} = {fhd(first, second):.6g}")
-            return 0
         table = read_table(args.file)
         time = column(table, "time")
-        if args.command == "ramp":
+        if args.command == "cells":
+            first, second = (probed_cells(table, prefix, column(table, node)[-1], time[-1])
+                             for prefix, node in zip(args.arrays, args.supplies))
+            print(f"{args.name} = {fhd(first, second):.6g}")
+        elif args.command == "ramp":
             print(f"{args.name} = {ramp_time(time, column(table, args.node)) * 1e6:.6g}")
         elif args.command == "current":
             begin, end = window(table, args.start, args.stop)

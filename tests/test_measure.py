@@ -206,6 +206,26 @@ def test_probed_cells_and_mismatch_count(tmp_path):
     assert measure.hamming(flipped, probed) == 2
 
 
+
+def test_command_line_cells_distance(tmp_path, capsys):
+    rng = np.random.default_rng(5)
+    first = rng.integers(0, 2, 256)
+    second = first.copy()
+    second[:64] ^= 1
+    columns = {"time": np.array([0.0, 1e-6]), "v(va)": np.array([0.0, 1.5]), "v(vb)": np.array([0.0, 0.9])}
+    for name, cells, supply in (("xa", first, 1.5), ("xb", second, 0.9)):
+        for index, bit in enumerate(cells):
+            columns[f"v({name}.xr{index // 16}c{index % 16}.q)"] = np.array([0.0, supply * bit])
+    path = write_table(tmp_path / "cells.txt", columns)
+    assert measure.main(["cells", str(path), "--arrays", "xa", "xb", "--supplies", "v(va)", "v(vb)"]) == 0
+    assert capsys.readouterr().out.strip() == "fhd = 0.25"
+    # Each array is judged against its own domain: 0.9 V is a clear 1 there, and a middle level against 1.5 V.
+    assert measure.main(["cells", str(path), "--arrays", "xb", "xa", "--supplies", "v(vb)", "v(va)"]) == 0
+    assert capsys.readouterr().out.strip() == "fhd = 0.25"
+    assert measure.main(["cells", str(path), "--arrays", "xa", "xb", "--supplies", "v(va)", "v(va)"]) == 1
+    assert "between logic levels" in capsys.readouterr().err
+    assert measure.main(["cells", str(path), "--arrays", "xa", "xc", "--supplies", "v(va)", "v(vb)"]) == 1
+
 # FILES
 
 def test_missing_file_fails(tmp_path):
