@@ -10,17 +10,15 @@
 .include host_idle.inc
 
 * The reset's erase ends at 3.15 us. Start is taken at 3.2 us, and ramp_done follows about
-* 22.4 us later.
+* 22.5 us later.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
 .param t_start=3.175u hold_level=1
 
 .save i(vdda) i(vccd) v(vccd) v(xmacro.xcore.ramp_run) v(xmacro.ramp_done)
 
-* The step is held to 5 ns, a fifth of the half period. Without a limit the solver can cross
-* a clock edge in one step, and the counter flops then see their own new outputs. At tt the
-* bench read 139.0 uA with 5 ns (development run) and 139.5 uA with 2 ns (CI run of 46b1dd8).
-* The run ends 0.7 us after ramp_done at tt (25.5 us).
-.tran 50n 26.2u 0 5n
+* The step is held to 2 ns. With longer steps the solver crosses a clock edge in one step,
+* the counter flops see their own new outputs and the gate-level sequence goes wrong.
+.tran 50n 27u 0 2n
 
 .control
 set wr_singlescale

@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
      - Whole-macro runs at 20 MHz were estimated at hours of CPU time for CI.
      - serious
      - One access per clock, 1 ns edges, forced 10 us ramps where the row allows, no clock in the ramp benches.
-     - The simulation-cost table in the README, measured on this design.
+     - The simulation-cost table in the README, measured on this design. The CI run of 46b1dd8 took 134 min and exceeded the CI's limit; the cuts (bypass, a uniqueness bench of two regulated arrays, shared runs for the project's rows) are in the simulation-cost note. The plan's budget of 60 min is not met.
    * - DR-8
      - A comparator that only clamps the ramp chatters around vref.
      - moderate

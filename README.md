@@ -18,48 +18,39 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Schematic figures from the CI run of commit 46b1dd8 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), whose verdict was SIGNOFF FAIL: besides the rows listed as not built, the checkerboard and powerup runs at ss_cold ended before their last words, and the remanence rows and the checkerboard at ff_hot and fs_hot missed. The two benches now run longer: rerun at ss_cold with the decks of commit 539ded2 (development runs, schematic), checker read 0 errors and powerup 64 words with 0 mismatches in its nominal run and both samples. The whole of CI has not been run again since. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
+Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), whose verdict was SIGNOFF FAIL: row ramp_current gave no value, powerup_readout missed at fs_hot sample 1, and two stretch rows stood in `signoff/pending` with nothing to fail. That commit held the gate-level current bench to a 5 ns step, with which the controller's reset erase ran long and the start pulse was lost (simulation-cost note); the bench is back to the 2 ns step of commit 46b1dd8, whose CI run read 139.5 uA at tt, and has not been rerun on the controller of 241 cells. The pending list now holds powerup_readout and no longer the stretch rows. The whole of CI has not been run again since. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
 
-| Row | Limit | Bench | At tt | Worst, where | Status |
+| Row | Limit | Bench | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
-| ramp_10us | at least 8.5, at most 11.5 us | ramp10 | 9.965 | 8.735 at ff_hot | met (5 runs), schematic |
-| ramp_50us | at least 42.5, at most 57.5 us | ramp50 | 49.65 | 44.06 at ff_hot | met (5 runs), schematic |
-| ramp_90us | at least 76.5, at most 103.5 us | ramp90 | 89.37 | 79.34 at ff_hot | met (5 runs), schematic |
-| vpuf_final | at least 1.44, at most 1.56 V | vfinal | 1.486 to 1.525 | 1.526 at sf_cold sample 3 | met (50 runs), schematic |
-| loop_phase_margin | at least 45 deg | pm | 55.21 to 70.01 | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | met (20 runs), schematic |
-| checkerboard | at most 0 | checker | 0 | 8 at ff_hot; 4 at fs_hot; 0 at sf_cold; ss_cold gave no value | missed at ff_hot and fs_hot; the ss_cold run ended one word early, schematic |
-| powerup_readout | at most 0 | powerup | 0 (2 samples) | 0 in 14 of 15 runs; ss_cold sample 1 gave no value | the ss_cold sample 1 run ended 3 words early, schematic |
-| uniqueness | at least 0.4, at most 0.6  | uniqueness | 0.4922 to 0.5156 | 0.5156 at tt sample 1 | met (2 runs), schematic |
-| adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.19 to 94.44 | 85.19 at tt sample 2 | met (2 runs), schematic |
-| adaptive_readout | at most 0  | adaptive | 0 to 0 | 0 at tt sample 1 | met (2 runs), schematic |
-| ramp_current | at most 250 uA | current | 139.5 | 139.5 at tt | met (1 run), schematic |
-| sleep_current | at most 2 uA | sleep | - | 0.3109 at ff_hot | met (1 run), schematic |
-| adaptive_cold | at most 0  | model | - | - | not built yet |
-| adaptive_hot | at most 0  | model | - | - | not built yet |
-| adaptive_cold_gain | at least 1.5  | model | - | - | not built yet |
-| adaptive_hot_gain | at least 1.5  | model | - | - | not built yet |
-| model_agreement | at most 0.03  | agreement | - | - | not built yet |
-| ctrl_bench | at most 0  | ctrl_bench | - | - | not built yet |
-| ctrl_reset | at most 0  | ctrl_reset | - | - | not built yet |
-| flow_route | at most 0  | flow | - | - | not built yet |
-| flow_setup_slow | at least 0 ns | flow | - | - | not built yet |
-| flow_setup_fast | at least 0 ns | flow | - | - | not built yet |
-| flow_hold_slow | at least 0 ns | flow | - | - | not built yet |
-| flow_hold_fast | at least 0 ns | flow | - | - | not built yet |
-| bias_pedestal | at least -40, at most 40 mV | ramp10 | 25.33 | 33.59 at fs_hot | met (5 runs), schematic |
-| bias_peak | at most 40 mV | ramp10 | 25.33 | 33.61 at fs_hot | met (5 runs), schematic |
-| ramp_start | at most 1.5 us | ramp10 | 1.052 | 1.183 at fs_hot | met (5 runs), schematic |
-| ramp_done_edges | at most 0  | ramp10 | 0 | 0 at tt | met (5 runs), schematic |
-| settled_done_edges | at most 0  | vfinal | 0 | 0 at tt | met (5 runs), schematic |
-| loop_sign | at least 1  | pm | 1 | 1 at tt | met (5 runs), schematic |
-| amp_gain | at least 40 dB | amp_cm | - | 72.99 at sf_cold | met (2 runs), schematic |
-| readout_cycles | at least 64, at most 64  | powerup | 64 | 64 at tt | met (5 runs), schematic |
-| remanence_fhd | at least 0.4  | remanence | - | 0 at ss_cold | missed in 1 of 1, schematic |
-| remanence_pair | at most 2 | remanence | - | 256 in both ss_cold samples | missed (signoff reports an error: both samples gave the same figures), schematic |
+| ramp_10us | at least 8.5, at most 11.5 us | ramp10 | 8.749 at ff_hot | 8.749 to 11.109 | met (5 runs), schematic |
+| ramp_50us | at least 42.5, at most 57.5 us | ramp50 | 44.16 at ff_hot | 44.16 to 55.69 | met (5 runs), schematic |
+| ramp_90us | at least 76.5, at most 103.5 us | ramp90 | 79.49 at ff_hot | 79.49 to 100.25 | met (5 runs), schematic |
+| vpuf_final | at least 1.44, at most 1.56 V | vfinal | 1.526 at sf_cold sample 3 | 1.485 to 1.526 | met (50 runs), schematic |
+| loop_phase_margin | at least 45 deg | pm | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | 51.09 to 85.64 | met (20 runs), schematic; the row is stated on the extracted netlist, not drawn yet |
+| checkerboard | at most 0 | checker | 8 at fs_hot | 0 to 8 (4 at ff_hot, 0 at tt, ss_cold, sf_cold) | missed, pending |
+| powerup_readout | at most 0 | powerup | 2 at fs_hot sample 1 | 0 to 2 | missed in 1 of 10 runs, pending |
+| uniqueness | at least 0.4, at most 0.6 | uniqueness | 0.5195 at tt sample 1 | 0.5078 to 0.5195 | met (2 runs), schematic |
+| adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.34 at tt sample 2 | 85.34 to 94.55 | met (2 runs), schematic |
+| adaptive_readout | at most 0 | adaptive | 0 | 0 to 0 | met (2 runs), schematic |
+| ramp_current | at most 250 uA | current | no value (5 ns step, see above) | - | 139.5 at tt in the CI run of 46b1dd8, the deck now used |
+| sleep_current | at most 2 uA | sleep | 0.3111 at ff_hot | - | met (1 run), schematic |
+| adaptive_cold, adaptive_hot, model_agreement | | model, agreement | - | - | not built yet |
+| adaptive_cold_gain, adaptive_hot_gain | stretch | model | - | - | not built yet (stretch rows gate nothing) |
+| ctrl_bench, ctrl_reset, flow_* | | ctrl_bench, ctrl_reset, flow | - | - | not built yet |
+| bias_pedestal | at least -40, at most 40 mV | ramp10 | 33.49 at fs_hot | 24.55 to 33.49 | met (5 runs), schematic |
+| bias_peak | at most 40 mV | ramp10 | 33.50 at fs_hot | 24.55 to 33.50 | met (5 runs), schematic |
+| ramp_start | at most 1.5 us | ramp10 | 1.184 at fs_hot | 1.054 to 1.184 | met (5 runs), schematic |
+| ramp_done_edges | at most 0 | ramp10 | 0 | 0 | met (5 runs), schematic |
+| settled_done_edges | at most 0 | vfinal | 0 | 0 | met (50 runs), schematic |
+| loop_sign | at least 1 | pm | 1 | 1 | met (20 runs), schematic |
+| amp_gain | at least 40 dB | amp_cm | 73.00 at sf_cold | 73.00 to 73.12 | met (2 runs), schematic |
+| readout_cycles | 64 | powerup | 64 | 64 | met (10 runs), schematic |
+| remanence_fhd | at least 0.4 | remanence | 0.4727 at ss_cold sample 2 | 0.4727 to 0.5039 | met (2 runs), schematic |
+| remanence_pair | at most 2 | remanence | 22 at ss_cold sample 2 | 11 to 22 | missed, pending |
 
 ![Domain ramp for the three codes at tt](doc/ramps.png)
 
-The plot is written by `scripts/plot_ramps.py` from the vpuf records of the ramp10, ramp50 and ramp90 runs at tt of the same CI run (schematic). The spike near 19.5 us on the 10 us code is the pre-load release, an open design failure (design note: Domain overshoot when the pre-load is released).
+The plot is written by `scripts/plot_ramps.py` from the vpuf records of the ramp10, ramp50 and ramp90 runs at tt of the CI run of commit 46b1dd8 (schematic; the regulator and ramp have not changed since). The spike near 19.5 us on the 10 us code is the pre-load release, an open design failure (design note: Domain overshoot when the pre-load is released).
 
 ## Using it
 
@@ -94,22 +85,22 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 ## Simulation cost
 
-Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 46b1dd8, from its start to its last output file, with six runs in parallel on 8 cores and one or two development runs beside them for part of the time, so they stand close to CPU time but somewhat above it. Time points were not counted. The whole CI run took 133 min 51 s of wall time and 666 CPU-min, against the plan's budget of 60 min (aim 30): not met.
+Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 9d37e28, from its deck's writing to its log's last line, with six runs in parallel on 8 cores, so they stand close to CPU time but somewhat above it. The whole CI run took 83 min 26 s of wall time and 401 CPU-min, against the plan's budget of 60 min (aim 30): not met. In that run the current bench lost its start pulse and idled, so its 25.8 min is not the cost of the deck now used, which took 78 min in the CI run of 46b1dd8 and starts about 43 min into CI: the next whole CI run is expected near 100 min, under the CI's limit of 120 min but not by much.
 
 | Bench | Runs | Simulated | Minutes a run at tt | Least to most, all runs | Sum of minutes |
 |---|---|---|---|---|---|
-| ramp10 | 5 | 35.4 us | 1.1 | 1.0 to 1.1 | 5 |
-| ramp50 | 5 | 88 us | 1.1 | 0.9 to 1.1 | 5 |
-| ramp90 | 5 | 145 us | 0.9 | 0.8 to 0.9 | 4 |
-| vfinal | 55 | 3 us | 0.6 | 0.2 to 0.9 | 37 |
-| pm | 25 | operating points and AC | 0.7 to 0.8 | 0.5 to 1.2 | 21 |
-| amp_cm | 2 | DC sweeps | - | 3.0 | 6 |
-| checker | 5 | 49 us | 25.2 | 23.9 to 57.4 | 160 |
-| powerup | 15 | 36 us | 7.0 to 7.8 | 6.7 to 14.2 | 131 |
-| uniqueness | 2 | 36 us, two macros | 18.7 to 19.8 | 18.7 to 19.8 | 38 |
-| adaptive | 2 | 150 us | 13.6 to 13.9 | 13.6 to 13.9 | 28 |
-| current | 1 | 27 us, controller as kit cells | 78.0 | 78.0 | 78 |
-| sleep | 1 | 8 us, controller as kit cells | - | 14.3 | 14 |
-| remanence | 3 | 115 us | - | 41.6 to 42.4 | 126 |
+| ramp10 | 5 | 35.4 us | 0.9 | 0.9 | 4 |
+| ramp50 | 5 | 88 us | 0.9 | 0.8 to 0.9 | 4 |
+| ramp90 | 5 | 145 us | 0.8 | 0.7 to 0.8 | 4 |
+| vfinal | 50 | 3 us | 0.6 to 0.7 | 0.5 to 0.9 | 34 |
+| pm | 20 | operating points and AC | 0.6 | 0.5 to 1.1 | 15 |
+| amp_cm | 2 | DC sweeps | - | 1.6 to 1.8 | 3 |
+| checker | 5 | 51 us | 22.8 | 20.6 to 41.1 | 129 |
+| powerup | 10 | 38 us | 5.8 to 6.2 | 5.8 to 10.2 | 70 |
+| uniqueness | 2 | 27 us, two regulated arrays | 1.5 | 1.5 | 3 |
+| adaptive | 2 | 150 us | 11.8 to 11.9 | 11.8 to 11.9 | 24 |
+| current | 1 | 27 us, controller as kit cells | 78.0 (CI run of 46b1dd8) | - | 78 |
+| sleep | 1 | 8 us, controller as kit cells | - | 11.0 | 11 |
+| remanence | 2 | 115 us | - | 28.3 to 28.6 | 57 |
 
 The gate-level current bench is the longest single run (78 min against its 90-min allowance), and the checkerboard at ss_cold the longest co-simulated one. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).

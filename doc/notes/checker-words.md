@@ -11,3 +11,7 @@ The checkerboard bench read 8 wrong bits at ff_hot and 4 at fs_hot, 0 at tt and 
 ## Fix
 
 Not made yet for the writes: the cause is open, and `checkerboard` stays in `signoff/pending` with its figures. The ss_cold run now lasts to 51 us, and the powerup bench to 38 us, which had also ended 3 words short in one ss_cold sample: the slow corner's ramp starts the readout later. Rerun at ss_cold with the longer decks (development runs, schematic), checker read 0 errors, and powerup 64 words with 0 mismatches in its nominal run and both samples.
+
+## Later runs
+
+In the CI run of commit 9d37e28, with `bypass=1` in every deck, checker read 4 wrong bits at ff_hot and 8 at fs_hot, 0 at tt, ss_cold and sf_cold (checker, schematic). A development run of checker at tt with a 50 ns step limit in place of 11 ns read 1 error where 11 ns reads 0. The count moves with the solver's settings, so the write or read that fails is marginal rather than broken outright; the cause is still open and the row stays in `signoff/pending`.

@@ -25,7 +25,7 @@ The CI run of commit 46b1dd8 took 133 min 51 s and 666 CPU-min on a clean clone 
 - Parallel runs share the memory system: powerup took 10.8 min with six or seven other runs beside it, against 7.0 to 7.8 min in CI with six at a time.
 - `bypass=1`: powerup 9.0 min against 10.8 min side by side; the first 10 us of checker 55 s against 71 s.
 - A 50 ns step limit in the co-simulated decks instead of 11 ns: powerup 7.4 min and checker 32 min, no faster, and the results moved (powerup 7 mismatches, checker 1 error, against 0 with 11 ns). The limit stays at 11 ns.
-- Gate-level current bench, first 5 us: 2 ns limit 18.6 min (5060 time points, 32198 iterations); with `bypass=1` and a 5 ns limit 11.5 min (4122 points); with Gear integration 16.1 min. The whole run with `bypass=1` and 5 ns took 70 min with three to five runs beside it and read 139.0 uA (139.5 uA with 2 ns in CI).
+- Gate-level current bench, first 5 us: 2 ns limit 18.6 min (5060 time points, 32198 iterations); with `bypass=1` and a 5 ns limit 11.5 min (4122 points); with Gear integration 16.1 min. The whole run with `bypass=1` and 5 ns took 70 min with three to five runs beside it and read 139.0 uA (139.5 uA with 2 ns in CI), on the controller of 245 cells.
 - A clock of smooth edges (tanh of a sine, no breakpoints) cut the first 5 us of the current bench to 1316 time points and 8.4 min, but with a 5 ns limit the sleep bench's controller then left its erase after 0.29 us instead of 3 us: the flops raced. The trapezoid clock stays.
 
 ### Fix
@@ -33,6 +33,9 @@ The CI run of commit 46b1dd8 took 133 min 51 s and 666 CPU-min on a clean clone 
 - `bypass=1` for every deck (`[spice]` options).
 - The uniqueness bench simulates the two chips as two ramp generators, regulators and arrays driven by the sources of the ramp benches, and reads each response from the cell nodes; row powerup_readout holds the readout to those nodes. About 5 min a run against 19.
 - The project's own rows use the runs of the specification's rows (settled_done_edges on the vfinal samples, loop_sign at the pm points, readout_cycles on the powerup samples, remanence_fhd on the remanence samples): 17 runs fewer.
-- The gate-level current bench holds the step to 5 ns instead of 2 ns and ends 0.7 us after ramp_done.
 
 The cost of the next CI run is in the README's table.
+
+## The 5 ns step in the current bench (CI run of commit 9d37e28)
+
+Commit 9d37e28 also held the gate-level current bench to 5 ns. On the controller of 241 cells (the erase fix) the run in CI went wrong: the supply stayed active until about 4.8 us instead of 3.15 us, so the reset's erase outlasted the start pulse at 3.175 us, which the controller ignores while busy, and ramp_run never rose; the bench's measures failed and row ramp_current gave no value. The sleep bench, with the same netlist and the 2 ns step, left the erase at 3.15 us in the same CI run. The 5 ns step is not safe for the kit-cell flops, and the current bench is back to 2 ns and 27 us, as in commit 46b1dd8 (78 min in that CI run). It is the longest single run and still starts about 43 min into CI.
