@@ -18,7 +18,7 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), whose verdict was SIGNOFF FAIL: row ramp_current gave no value, powerup_readout missed at fs_hot sample 1, and two stretch rows stood in `signoff/pending` with nothing to fail. That commit held the gate-level current bench to a 5 ns step, with which the controller's reset erase ran long and the start pulse was lost (simulation-cost note); the bench is back to the 2 ns step of commit 46b1dd8, whose CI run read 139.5 uA at tt, and has not been rerun on the controller of 241 cells. The pending list now holds powerup_readout and no longer the stretch rows. The whole of CI has not been run again since. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
+Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), whose verdict was SIGNOFF FAIL: row ramp_current gave no value, powerup_readout missed at fs_hot sample 1, and two stretch rows stood in `signoff/pending` with nothing to fail. In the current bench the controller of 241 cells (the erase fix) ends its erase after reset at about 5.15 us instead of 3.15 us, so the start pulse at 3.175 us is ignored and the ramp never starts; the bench is back to the 2 ns step of commit 46b1dd8 (139.5 uA at tt on the controller of 245 cells), and a development run of its first 6 us showed the same, so the cause is open (simulation-cost note). The pending list now holds powerup_readout and ramp_current, and no longer the stretch rows. The whole of CI has not been run again since. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` 
 | uniqueness | at least 0.4, at most 0.6 | uniqueness | 0.5195 at tt sample 1 | 0.5078 to 0.5195 | met (2 runs), schematic |
 | adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.34 at tt sample 2 | 85.34 to 94.55 | met (2 runs), schematic |
 | adaptive_readout | at most 0 | adaptive | 0 | 0 to 0 | met (2 runs), schematic |
-| ramp_current | at most 250 uA | current | no value (5 ns step, see above) | - | 139.5 at tt in the CI run of 46b1dd8, the deck now used |
+| ramp_current | at most 250 uA | current | no value: the start is lost (see above) | - | pending; 139.5 at tt in the CI run of 46b1dd8 |
 | sleep_current | at most 2 uA | sleep | 0.3111 at ff_hot | - | met (1 run), schematic |
 | adaptive_cold, adaptive_hot, model_agreement | | model, agreement | - | - | not built yet |
 | adaptive_cold_gain, adaptive_hot_gain | stretch | model | - | - | not built yet (stretch rows gate nothing) |

@@ -36,6 +36,6 @@ The CI run of commit 46b1dd8 took 133 min 51 s and 666 CPU-min on a clean clone 
 
 The cost of the next CI run is in the README's table.
 
-## The 5 ns step in the current bench (CI run of commit 9d37e28)
+## The current bench on the controller of 241 cells (CI run of commit 9d37e28)
 
-Commit 9d37e28 also held the gate-level current bench to 5 ns. On the controller of 241 cells (the erase fix) the run in CI went wrong: the supply stayed active until about 4.8 us instead of 3.15 us, so the reset's erase outlasted the start pulse at 3.175 us, which the controller ignores while busy, and ramp_run never rose; the bench's measures failed and row ramp_current gave no value. The sleep bench, with the same netlist and the 2 ns step, left the erase at 3.15 us in the same CI run. The 5 ns step is not safe for the kit-cell flops, and the current bench is back to 2 ns and 27 us, as in commit 46b1dd8 (78 min in that CI run). It is the longest single run and still starts about 43 min into CI.
+Commit 9d37e28 also held the gate-level current bench to 5 ns. On the controller of 241 cells (the erase fix) the run in CI went wrong: the supply stayed active until about 4.8 us instead of 3.15 us, the start pulse at 3.175 us was ignored while the controller was busy, ramp_run never rose, the bench's measures failed and row ramp_current gave no value. The deck was put back to the 2 ns step of commit 46b1dd8, and a development run of its first 6 us at tt then showed the same: busy fell at 5.15 us and bias_en never rose. So the step is not the cause. The sleep bench, with the same netlist and the 2 ns step, left the erase at 3.15 us at ff_hot in the same CI run. Why the erase after reset lasts 2 us longer in the current bench at tt is open; row ramp_current is listed in `signoff/pending`.
