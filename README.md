@@ -85,7 +85,7 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 ## Simulation cost
 
-Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 9d37e28, from its deck's writing to its log's last line, with six runs in parallel on 8 cores, so they stand close to CPU time but somewhat above it. The whole CI run took 83 min 26 s of wall time and 401 CPU-min, against the plan's budget of 60 min (aim 30): not met. In that run the current bench lost its start pulse and idled, so its 25.8 min is not the cost of the deck now used, which took 78 min in the CI run of 46b1dd8 and starts about 43 min into CI: the next whole CI run is expected near 100 min, under the CI's limit of 120 min but not by much.
+Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 9d37e28, from its deck's writing to its log's last line, with six runs in parallel on 8 cores, so they stand close to CPU time but somewhat above it. The whole CI run took 83 min 26 s of wall time and 401 CPU-min, against the plan's budget of 60 min (aim 30): not met. In that run the current bench lost its start pulse and idled after 5 us with its clock gated, so its 25.8 min is not the cost of a whole sequence, which took 78 min in the CI run of 46b1dd8. With the 2 ns deck now used the bench will idle in the same way until the lost start is mended; the whole CI run has not been repeated.
 
 | Bench | Runs | Simulated | Minutes a run at tt | Least to most, all runs | Sum of minutes |
 |---|---|---|---|---|---|
