@@ -55,7 +55,7 @@ clean:
 # CO-SIMULATION VIEWS
 # One Icarus process serves a whole deck, so each arrangement of controllers and
 # testbench host that a deck needs is its own top.
-VIEWS := ctrl ctrl_host ctrl_host_remanence
+VIEWS := ctrl ctrl_host ctrl_host_remanence host
 .PRECIOUS: build/cosim/%.sv build/cosim/%.inc
 SC_HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each case below was worked by hand through the plan at its worst corner, with real loads, and the plan was changed where it failed. No limit was eased. The last column names the bench or test that now shows the case. A second review of the plan added three cases at the end (SR-1 to SR-3).
+The plan was reviewed before any circuit was drawn. Each case below was worked through the plan at its worst corner by reading it and by first-order analysis against the kit's model files, with real loads, and the plan was changed where it failed. No limit was eased. The last column names the bench or test that now shows the case. A second review of the plan added three cases (SR-1 to SR-3). The first landing was reviewed again by reading its netlists, benches and controller, rerunning ramp10 and running CI on a clean clone; its cases are FL-1 to FL-11 at the end.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,58 @@ The plan was reviewed before any circuit was drawn. Each case below was worked b
      - serious
      - None in the circuit for the case itself; the bench compares the two readouts themselves.
      - remanence at ss_cold writes the pattern, powers down and up, writes the inverse, powers down and up, all in one run, and prints ``pair_bits``, the bits in which the two readouts differ. Own row ``remanence_pair`` (at most 2 of 256) runs it on two mismatch samples, each one run with one draw. With the erase fix of DR-5 it reads 11 and 22 (development run): still open, and listed in ``signoff/pending``.
+   * - FL-1
+     - The pre-load sink turns off in one step at the end of SETTLE and the domain rises to 1.75 V at tt and 1.82 V at ff_hot just as the reads begin.
+     - serious
+     - Keep the sink on until ERASE. Not built yet.
+     - Own row ``domain_peak`` on powerup, not built yet; ``preload_release`` and ``domain_peak`` stand in ``signoff/pending``.
+   * - FL-2
+     - The sign-off took 94 min on 8 cores and over 400 CPU-min, more than a 2-core CI machine can finish in 120 min.
+     - serious
+     - Profile each long bench and cut at the cause, within 200 CPU-min and 20 min a run. Only the ramp-current bench has been cut so far (FL-8).
+     - The cost table in the README. The budget is not met.
+   * - FL-3
+     - The current bench pulsed start at a fixed time, and its kit-cell controller erased twice after one reset, so the start was lost and ``ramp_current`` had no value.
+     - serious
+     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; the kit-cell run now sets chgtol to 0.1 fC (note ``simulated-logic``). The release of rst_n is synchronised, and the current bench's host waits for busy. powerup and adaptive still pulse start at a fixed time, 0.275 us after the erase ends.
+     - current prints ``erase_us`` and ``ramp_lag_ns`` and fails when the two controllers are out of step; row ``ramp_current``.
+   * - FL-4
+     - checker reads whole words wrong at ff_hot and fs_hot, and powerup differs from the probed cells in 2 bits at fs_hot.
+     - serious
+     - Open. A lead is the same charge tolerance on the cell nodes (note ``simulated-logic``).
+     - Rows ``checkerboard`` and ``powerup_readout``, listed in ``signoff/pending``.
+   * - FL-5
+     - The extracted core may lose the 6 degrees of margin that the schematic has at sf_cold.
+     - moderate
+     - Draw the gate net short and the Miller capacitor's bottom plate on the amplifier side. Not drawn yet.
+     - ``loop_phase_margin`` on the extracted core, listed as ``regulator_layout``.
+   * - FL-6
+     - The review table said that the cases were worked by hand.
+     - minor
+     - The table now says how they were worked.
+     - This table.
+   * - FL-7
+     - A reset while the domain is up clamps vpuf at once, so the erase that follows raises wordlines with no supply and the cells keep what the host wrote.
+     - serious
+     - Erase after a reset in the POWER_DOWN order, with the clamp left to CLAMP. Not built yet.
+     - The remanence bench with a reset in HOLD, not built yet; listed as ``reset_erase_order``.
+   * - FL-8
+     - The gate-level current sequence needs about 74 min, and the cost budget was set top-down.
+     - serious
+     - The current bench adds the supply of the macro with the controller co-simulated to that of the controller as kit cells alone through the same sequence. The bottom-up count is not done yet.
+     - current prints both shares (``analog_ua``, ``logic_ua``); cost table in the README.
+   * - FL-9
+     - Once drawn, the core would silence the swapped-input fault, break the gain bench and fail LVS with its probe inside.
+     - serious
+     - Devices-only cell with ``amp_out`` and ``gate`` pins, loads and probe in one include. Not drawn yet.
+     - ``regulator_layout`` in ``signoff/pending``.
+   * - FL-10
+     - A slow pre-load release cannot be built, since the sink runs in weak inversion from a shared gate node.
+     - serious
+     - No slow release; see FL-1.
+     - As FL-1.
+   * - FL-11
+     - The overshoot after ramp_done alone may take the domain above 1.56 V.
+     - moderate
+     - The window of ``domain_peak`` starts at the first access; ramp10 prints the peak after ramp_done on its own. Not built yet.
+     - As FL-1.

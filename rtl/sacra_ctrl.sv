@@ -50,6 +50,18 @@ module sacra_ctrl (
   // The gate is open in RESET, so the erase that follows a reset gets its clock.
   sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(state != OFF || start), .GCLK(gclk));
 
+  // RESET RELEASE
+  // The reset is asserted at once and released two gated-clock edges later, just
+  // after an edge, so every flop leaves RESET at the same edge.
+  logic [1:0] reset_sync;
+  logic reset_n;
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
   // STATE LENGTHS
   // The count starts from zero in every state, so it first covers all the ones of
   // a length at exactly that length, and only those bits are compared.
@@ -121,8 +133,8 @@ module sacra_ctrl (
   assign count_next = port_issue ? {2'd0, mem_wdata, mem_addr} : last ? 12'd0 : count + 12'd1;
 
   // RISING EDGE
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge gclk or negedge reset_n) begin
+    if (!reset_n) begin
       state      <= RESET;
       count      <= 12'd0;
       done_sync  <= 1'b0;
@@ -184,8 +196,8 @@ module sacra_ctrl (
 
   assign erase = state == ERASE;
 
-  always_ff @(negedge gclk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge gclk or negedge reset_n) begin
+    if (!reset_n) begin
       wl_fall    <= 1'b0;
       row_high   <= 4'd0;
       row_low    <= 4'd0;

@@ -221,6 +221,19 @@ def peak_mean(time, current, window=1e-6):
     return float(np.max((ends - np.interp(starts, time, charge)) / window))
 
 
+def summed(tables, name, sign=1.0):
+    """One column of several records added on the union of their time points, over the span that they share."""
+    times = [column(table, "time") for table in tables]
+    for time in times:
+        check_time(time)
+    begin, end = max(time[0] for time in times), min(time[-1] for time in times)
+    if begin >= end:
+        raise MeasureError("the records share no span of time")
+    grid = np.unique(np.concatenate(times))
+    grid = grid[(grid >= begin) & (grid <= end)]
+    return grid, sum(sign * np.interp(grid, time, column(table, name)) for table, time in zip(tables, times))
+
+
 def window(table, start=None, stop=None):
     """From the first rise of start to the first rise of stop after it, each at half its top level."""
     time = column(table, "time")
@@ -252,12 +265,13 @@ def main(argv=None):
     ramp.add_argument("--name", default="ramp_us")
     current = commands.add_parser("current", help="largest 1 us mean of a supply current, printed in uA")
     current.add_argument("file")
+    current.add_argument("more", nargs="*", help="records of other supplies through the same sequence, added in")
     current.add_argument("--node", required=True)
     current.add_argument("--name", default="ramp_ua")
     current.add_argument("--window", type=float, default=1e-6)
     current.add_argument("--sign", type=float, default=1.0, help="-1 for the current of a source that supplies")
-    current.add_argument("--start", help="node whose first rise opens the window")
-    current.add_argument("--stop", help="node whose first rise after the start closes the window")
+    current.add_argument("--start", help="node of the first record whose first rise opens the window")
+    current.add_argument("--stop", help="node of the first record whose first rise after the start closes the window")
     readout = commands.add_parser("readout", help="readout cycles, and bits that differ from the probed cell nodes")
     readout.add_argument("file")
     readout.add_argument("cells")
@@ -286,8 +300,11 @@ def main(argv=None):
             print(f"{args.name} = {ramp_time(time, column(table, args.node)) * 1e6:.6g}")
         elif args.command == "current":
             begin, end = window(table, args.start, args.stop)
-            inside = (time >= begin) & (time <= end)
-            print(f"{args.name} = {peak_mean(time[inside], args.sign * column(table, args.node)[inside], args.window) * 1e6:.6g}")
+            grid, total = summed([table] + [read_table(path) for path in args.more], args.node, args.sign)
+            if grid[0] > begin or grid[-1] < end:
+                raise MeasureError("a record does not cover the whole window")
+            inside = (grid >= begin) & (grid <= end)
+            print(f"{args.name} = {peak_mean(grid[inside], total[inside], args.window) * 1e6:.6g}")
         elif args.command == "readout":
             words = sample_words(table)
             print(f"readout_cycles = {len(words)}")

@@ -36,6 +36,31 @@ xcore ctl_bias_en ctl_amp_en ctl_clamp ctl_preload_en ctl_ramp_arm ctl_ramp_run 
 + sa_out3 ibias vref vpuf vdda vccd vss
 
 * CONTROL BUFFERS
+xbuffers ctl_bias_en ctl_amp_en ctl_clamp ctl_preload_en ctl_ramp_arm ctl_ramp_run ctl_code0
++ ctl_code1 ctl_code2 ctl_code3 ctl_code4 ctl_code5 ctl_wl_n0 ctl_wl_n1 ctl_wl_n2 ctl_wl_n3
++ ctl_wl_n4 ctl_wl_n5 ctl_wl_n6 ctl_wl_n7 ctl_wl_n8 ctl_wl_n9 ctl_wl_n10 ctl_wl_n11 ctl_wl_n12
++ ctl_wl_n13 ctl_wl_n14 ctl_wl_n15 ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_pre_n ctl_sae ctl_bl_hold
++ ctl_we ctl_wdata0 ctl_wdata1 ctl_wdata2 ctl_wdata3 bias_en amp_en clamp preload_en ramp_arm
++ ramp_run code0 code1 code2 code3 code4 code5 wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8
++ wl_n9 wl_n10 wl_n11 wl_n12 wl_n13 wl_n14 wl_n15 col0 col1 col2 col3 pre_n sae bl_hold we wdata0
++ wdata1 wdata2 wdata3 vccd vss sacra_buffers
+
+* ANALOG
+xanalog ibias vref bias_en amp_en clamp preload_en ramp_arm ramp_run code0 code1 code2 code3 code4
++ code5 ramp_done wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10 wl_n11 wl_n12
++ wl_n13 wl_n14 wl_n15 col0 col1 col2 col3 pre_n sae bl_hold we wdata0 wdata1 wdata2 wdata3 sa_out0
++ sa_out1 sa_out2 sa_out3 vpuf vdda vss
++ sacra_analog
+.ends sacra_core
+
+.subckt sacra_buffers ctl_bias_en ctl_amp_en ctl_clamp ctl_preload_en ctl_ramp_arm ctl_ramp_run
++ ctl_code0 ctl_code1 ctl_code2 ctl_code3 ctl_code4 ctl_code5 ctl_wl_n0 ctl_wl_n1 ctl_wl_n2
++ ctl_wl_n3 ctl_wl_n4 ctl_wl_n5 ctl_wl_n6 ctl_wl_n7 ctl_wl_n8 ctl_wl_n9 ctl_wl_n10 ctl_wl_n11
++ ctl_wl_n12 ctl_wl_n13 ctl_wl_n14 ctl_wl_n15 ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_pre_n ctl_sae
++ ctl_bl_hold ctl_we ctl_wdata0 ctl_wdata1 ctl_wdata2 ctl_wdata3 bias_en amp_en clamp preload_en
++ ramp_arm ramp_run code0 code1 code2 code3 code4 code5 wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6
++ wl_n7 wl_n8 wl_n9 wl_n10 wl_n11 wl_n12 wl_n13 wl_n14 wl_n15 col0 col1 col2 col3 pre_n sae bl_hold
++ we wdata0 wdata1 wdata2 wdata3 vccd vss
 xbuf_bias_en ctl_bias_en vss vss vccd vccd bias_en sky130_fd_sc_hd__buf_2
 xbuf_amp_en ctl_amp_en vss vss vccd vccd amp_en sky130_fd_sc_hd__buf_2
 xbuf_clamp ctl_clamp vss vss vccd vccd clamp sky130_fd_sc_hd__buf_2
@@ -76,11 +101,4 @@ xbuf_wdata0 ctl_wdata0 vss vss vccd vccd wdata0 sky130_fd_sc_hd__buf_2
 xbuf_wdata1 ctl_wdata1 vss vss vccd vccd wdata1 sky130_fd_sc_hd__buf_2
 xbuf_wdata2 ctl_wdata2 vss vss vccd vccd wdata2 sky130_fd_sc_hd__buf_2
 xbuf_wdata3 ctl_wdata3 vss vss vccd vccd wdata3 sky130_fd_sc_hd__buf_2
-
-* ANALOG
-xanalog ibias vref bias_en amp_en clamp preload_en ramp_arm ramp_run code0 code1 code2 code3 code4
-+ code5 ramp_done wl_n0 wl_n1 wl_n2 wl_n3 wl_n4 wl_n5 wl_n6 wl_n7 wl_n8 wl_n9 wl_n10 wl_n11 wl_n12
-+ wl_n13 wl_n14 wl_n15 col0 col1 col2 col3 pre_n sae bl_hold we wdata0 wdata1 wdata2 wdata3 sa_out0
-+ sa_out1 sa_out2 sa_out3 vpuf vdda vss
-+ sacra_analog
-.ends sacra_core
+.ends sacra_buffers

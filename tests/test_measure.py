@@ -332,3 +332,53 @@ def test_pattern_refuses_wrong_word_count(tmp_path, capsys):
     path = write_table(tmp_path / "readout.txt", clocked_readout(np.zeros((100, 4), int)))
     assert measure.main(["pattern", str(path), "--blocks", "skip,checker"]) == 1
     assert "expected 128" in capsys.readouterr().err
+
+
+def test_summed_records_on_their_own_time_points():
+    analog = {"time": np.linspace(0, 10e-6, 101), "i(vs)": np.full(101, -100e-6)}
+    logic_time = np.linspace(1e-6, 9e-6, 1601)
+    logic = {"time": logic_time, "i(vs)": np.where(logic_time > 5e-6, -40e-6, -10e-6)}
+    grid, total = measure.summed([analog, logic], "i(vs)", -1)
+    assert grid[0] == pytest.approx(1e-6) and grid[-1] == pytest.approx(9e-6)
+    assert measure.peak_mean(grid, total) == pytest.approx(140e-6, rel=1e-3)
+    assert measure.peak_mean(*measure.summed([logic, analog], "i(vs)", -1)) == pytest.approx(140e-6, rel=1e-3)
+
+
+def test_summed_records_must_overlap():
+    early = {"time": np.array([0, 1e-6]), "i(vs)": np.zeros(2)}
+    late = {"time": np.array([2e-6, 3e-6]), "i(vs)": np.zeros(2)}
+    with pytest.raises(MeasureError, match="share no span"):
+        measure.summed([early, late], "i(vs)")
+
+
+def split_records(tmp_path, logic_stop=10e-6):
+    time = np.linspace(0, 10e-6, 10001)
+    analog = write_table(tmp_path / "analog.txt", {
+        "time": time, "supply": np.where(time > 3e-6, -120e-6, -20e-6),
+        "v(run)": np.where(time > 2e-6, 1.8, 0.0), "v(done)": np.where(time > 8e-6, 1.8, 0.0)})
+    logic_time = np.linspace(0, logic_stop, 4001)
+    logic = write_table(tmp_path / "logic.txt", {"time": logic_time, "supply": np.where(logic_time > 6e-6, -30e-6, -5e-6)})
+    return analog, logic
+
+
+def test_command_line_current_adds_the_logic_record(tmp_path, capsys):
+    analog, logic = split_records(tmp_path)
+    arguments = ["--node", "supply", "--sign", "-1", "--start", "v(run)", "--stop", "v(done)"]
+    assert measure.main(["current", str(analog), str(logic)] + arguments) == 0
+    assert capsys.readouterr().out.strip() == "ramp_ua = 150"
+    assert measure.main(["current", str(analog)] + arguments) == 0
+    assert capsys.readouterr().out.strip() == "ramp_ua = 120"
+
+
+def test_command_line_current_refuses_a_short_logic_record(tmp_path, capsys):
+    analog, logic = split_records(tmp_path, logic_stop=7e-6)
+    assert measure.main(["current", str(analog), str(logic), "--node", "supply", "--sign", "-1",
+                         "--start", "v(run)", "--stop", "v(done)"]) == 1
+    assert "does not cover" in capsys.readouterr().err
+
+
+def test_command_line_current_refuses_a_garbled_logic_record(tmp_path, capsys):
+    analog, logic = split_records(tmp_path)
+    logic.write_text("time supply\n0 1e-6\n1e-6 oops\n")
+    assert measure.main(["current", str(analog), str(logic), "--node", "supply", "--sign", "-1"]) == 1
+    assert "unreadable number" in capsys.readouterr().err

@@ -1,0 +1,26 @@
+* SACRA supply current during the 10 us ramp, macro with the controller co-simulated
+.include ../spice/sacra_macro.sp
+.include ../spice/sacra_analog.sp
+.include ../spice/sacra_regulator.sp
+.include ../spice/sacra_array.sp
+.include ../spice/sacra_column.sp
+.include clock_logic.inc
+.include macro_pins.inc
+.include macro_host.inc
+
+* The host starts the forced 10 us ramp once the erase after reset is over. The run ends
+* 1 us after ramp_done at ss_cold, the slowest corner.
+.param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
+
+.save i(vdda) i(vccd) v(ctl_ramp_run) v(ramp_done) v(busy)
+.option xtrtol=7
+.tran 100n 28u 0 11n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let supply = i(vdda) + i(vccd)
+wrdata analog.txt supply v(ctl_ramp_run) v(ramp_done) v(busy)
+rusage all
+.endc
