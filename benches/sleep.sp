@@ -15,8 +15,9 @@
 
 .save i(vdda) i(vccd) v(busy)
 
-* The step is held to 2 ns. With longer steps the solver crosses a clock edge in one step,
-* the counter flops see their own new outputs and the gate-level sequence goes wrong.
+* At ngspice's default charge tolerance the kit-cell flops can take wrong states (simulated-logic
+* note), so the erase length printed here is not exact. The controller still reaches OFF before
+* 6 us, and a tolerance that follows the flops would more than double the run.
 .tran 20n 8u 0 2n
 .meas tran busy_end when v(busy)={vdd/2} fall=last
 .meas tran vdda_ua avg par('-i(vdda)*1e6') from=6u to=8u

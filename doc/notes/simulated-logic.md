@@ -30,4 +30,4 @@ A faster clock edge did not help. At the default tolerances two of the five sett
 - The release of rst_n is synchronised by two flops on the gated clock, as the plan asks, so every flop leaves RESET at the same edge (246 cells). The erase after reset now ends at 3.25 us.
 - The host in the current bench waits for busy to fall before it pulses start, as a user of the macro would.
 
-The sleep bench still runs at the default tolerance with a 2 ns limit. There the erase after reset ends at 4.25 us instead of 3.25 us, but the controller reaches OFF before the 6 us at which the sleep current is taken. The analog benches may see the same tolerance on their smallest nodes. We have not checked this, and it is a lead for the failures at the fast hot corners (checkerboard note).
+The sleep bench still runs at the default tolerance with a 2 ns limit, because with the tighter one the whole macro took over 28 min at ff_hot against 11. Its erase after reset ends at 3.05 us instead of 3.25 us (development run at ff_hot, schematic), so its sequence is not to be trusted, but the controller reaches OFF before 6 us, where the sleep current is taken, and the current reads 0.311 uA as before. The analog benches may see the same tolerance on their smallest nodes. We have not checked this, and it is a lead for the failures at the fast hot corners (checkerboard note).
