@@ -40,4 +40,4 @@ The cost of the next CI run is in the README's table.
 
 Commit 9d37e28 also held the gate-level current bench to 5 ns. On the controller of 241 cells (the erase fix) the run in CI went wrong: the supply stayed active until about 4.8 us instead of 3.15 us, the start pulse at 3.175 us was ignored while the controller was busy, ramp_run never rose, the bench's measures failed and row ramp_current gave no value. The deck was put back to the 2 ns step of commit 46b1dd8, and a development run of its first 6 us at tt then showed the same: busy fell at 5.15 us and bias_en never rose. So the step is not the cause. The sleep bench, with the same netlist and the 2 ns step, left the erase at 3.15 us at ff_hot in the same CI run. Why the erase after reset lasts 2 us longer in the current bench at tt is open; row ramp_current is listed in `signoff/pending`.
 
-The cause was found later on the kit-cell netlist alone: ngspice's default charge tolerance lets the solver take wrong states in the kit cells (note on the simulated controller). The gate-level current bench is gone. The current bench now runs the macro with the controller co-simulated (about 2 min at tt) and then the controller as kit cells alone through the same sequence with a 0.1 fC charge tolerance, and adds the two supplies. That tolerance costs about 87 s of CPU per simulated microsecond of the controller alone against 40 to 55 s at the default, and the logic run needs about 26.6 us.
+The cause was found later on the kit-cell netlist alone: ngspice's default charge tolerance lets the solver take wrong states in the kit cells (note on the simulated controller). The gate-level current bench is gone. The current bench now runs the macro with the controller co-simulated (about 2 min at tt) and then the controller as kit cells alone through the same sequence with a 0.1 fC charge tolerance, and adds the two supplies. In a development run at tt the macro run took 104 s. The logic run needs 26.6 us of the sequence, and at that tolerance it had not finished after 90 min of CPU: the first 6 us of the controller alone, of which the controller was active for 3.25 us, took 517 s (8828 time points), about 160 s a microsecond while the controller runs. Row ramp_current stays in `signoff/pending` until the logic run is cut to a size that CI can hold.
