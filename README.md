@@ -18,7 +18,7 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), whose verdict was SIGNOFF FAIL: row ramp_current gave no value, powerup_readout missed at fs_hot sample 1, and two stretch rows stood in `signoff/pending` with nothing to fail. In the current bench the controller of 241 cells (the erase fix) ends its erase after reset at about 5.15 us instead of 3.15 us, so the start pulse at 3.175 us is ignored and the ramp never starts; the bench is back to the 2 ns step of commit 46b1dd8 (139.5 uA at tt on the controller of 245 cells), and a development run of its first 6 us showed the same, so the cause is open (simulation-cost note). The pending list now holds powerup_readout and ramp_current, and no longer the stretch rows. The whole of CI has not been run again since. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
+Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), except row ramp_current. A CI run of commit dfe2ca2, which changes the controller (reset release synchronised, 246 cells) and the current bench, had not ended when this was written, so its figures are not in this table; its costs are in the cost table below. Row ramp_current has no value: the current bench now adds the supply of the macro with the controller co-simulated (124.0 uA over the ramp at tt) to that of the controller as kit cells alone through the same sequence, and that logic run, which needs a 0.1 fC charge tolerance to follow its sequence (note: Kit-cell controller took wrong states in ngspice), did not finish within its 90 min. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
@@ -29,10 +29,10 @@ Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` 
 | loop_phase_margin | at least 45 deg | pm | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | 51.09 to 85.64 | met (20 runs), schematic; the row is stated on the extracted netlist, not drawn yet |
 | checkerboard | at most 0 | checker | 8 at fs_hot | 0 to 8 (4 at ff_hot, 0 at tt, ss_cold, sf_cold) | missed, pending |
 | powerup_readout | at most 0 | powerup | 2 at fs_hot sample 1 | 0 to 2 | missed in 1 of 10 runs, pending |
-| uniqueness | at least 0.4, at most 0.6 | uniqueness | 0.5195 at tt sample 1 | 0.5078 to 0.5195 | met (2 runs), schematic |
+| uniqueness | 2 | 27 us, two regulated arrays | 1.7 to 1.9 | 1.7 to 1.9 | 4 |
 | adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.34 at tt sample 2 | 85.34 to 94.55 | met (2 runs), schematic |
 | adaptive_readout | at most 0 | adaptive | 0 | 0 to 0 | met (2 runs), schematic |
-| ramp_current | at most 250 uA | current | no value: the start is lost (see above) | - | pending; 139.5 at tt in the CI run of 46b1dd8 |
+| ramp_current | at most 250 uA | current | no value: the logic run did not finish (see above) | - | pending; macro share 124.0 at tt |
 | sleep_current | at most 2 uA | sleep | 0.3111 at ff_hot | - | met (1 run), schematic |
 | adaptive_cold, adaptive_hot, model_agreement | | model, agreement | - | - | not built yet |
 | adaptive_cold_gain, adaptive_hot_gain | stretch | model | - | - | not built yet (stretch rows gate nothing) |
@@ -78,29 +78,29 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 | `xschem/` | leaf cells: bit cell, precharge, wordline driver, column mux, sense amplifier, write driver, ramp generator, error amplifier, output stage |
 | `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, analog top, macro top |
 | `rtl/sacra_ctrl.sv` | controller |
-| `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`) and the memory-port host |
+| `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host and the current bench's two runs (`current.py`) |
 | `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current |
 | `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the datasheet plot (`make plots`) |
 | `doc/` | design review table, design notes, the record of long runs and the ramp plot |
 
 ## Simulation cost
 
-Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 9d37e28, from its deck's writing to its log's last line, with six runs in parallel on 8 cores, so they stand close to CPU time but somewhat above it. The whole CI run took 83 min 26 s of wall time and 401 CPU-min, against the plan's budget of 60 min (aim 30): not met. In that run the current bench lost its start pulse and idled after 5 us with its clock gated, so its 25.8 min is not the cost of a whole sequence, which took 78 min in the CI run of 46b1dd8. With the 2 ns deck now used the bench will idle in the same way until the lost start is mended; the whole CI run has not been repeated.
+Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit dfe2ca2, from its deck's writing to its log's last line, with six runs in parallel on 8 cores and one development run beside them, so they stand close to CPU time but somewhat above it. The whole CI run had taken 74 min of wall time when this was written, and the table sums to about 440 CPU-min, against the plan's budget of 60 min (aim 30) and the architecture's 200 CPU-min: not met. The current bench's logic run is stopped by its 90-min time-out, so its sum is a lower bound.
 
 | Bench | Runs | Simulated | Minutes a run at tt | Least to most, all runs | Sum of minutes |
 |---|---|---|---|---|---|
-| ramp10 | 5 | 35.4 us | 0.9 | 0.9 | 4 |
-| ramp50 | 5 | 88 us | 0.9 | 0.8 to 0.9 | 4 |
-| ramp90 | 5 | 145 us | 0.8 | 0.7 to 0.8 | 4 |
-| vfinal | 50 | 3 us | 0.6 to 0.7 | 0.5 to 0.9 | 34 |
-| pm | 20 | operating points and AC | 0.6 | 0.5 to 1.1 | 15 |
-| amp_cm | 2 | DC sweeps | - | 1.6 to 1.8 | 3 |
-| checker | 5 | 51 us | 22.8 | 20.6 to 41.1 | 129 |
-| powerup | 10 | 38 us | 5.8 to 6.2 | 5.8 to 10.2 | 70 |
-| uniqueness | 2 | 27 us, two regulated arrays | 1.5 | 1.5 | 3 |
-| adaptive | 2 | 150 us | 11.8 to 11.9 | 11.8 to 11.9 | 24 |
-| current | 1 | 27 us, controller as kit cells | 78.0 (CI run of 46b1dd8) | - | 78 |
-| sleep | 1 | 8 us, controller as kit cells | - | 11.0 | 11 |
-| remanence | 2 | 115 us | - | 28.3 to 28.6 | 57 |
+| ramp10 | 5 | 35.4 us | 0.9 | 0.8 to 1.0 | 5 |
+| ramp50 | 5 | 88 us | 1.0 | 0.8 to 1.0 | 4 |
+| ramp90 | 5 | 145 us | 0.7 | 0.7 to 0.8 | 4 |
+| vfinal | 50 | 3 us | 0.7 | 0.5 to 1.1 | 39 |
+| pm | 20 | operating points and AC | 0.8 | 0.6 to 1.4 | 19 |
+| amp_cm | 2 | DC sweeps | - | 1.5 to 1.6 | 3 |
+| checker | 5 | 51 us | 21.3 | 18.5 to 35.0 | 117 |
+| powerup | 10 | 38 us | 5.7 to 6.1 | 5.0 to 10.0 | 66 |
+| uniqueness | 2 | 27 us, two regulated arrays | 1.7 to 1.9 | 1.7 to 1.9 | 4 |
+| adaptive | 2 | 150 us | 11.5 to 11.6 | 11.5 to 11.6 | 23 |
+| current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 1.6 + over 90 (time-out) | - | over 92 |
+| sleep | 1 | 8 us, controller as kit cells | - | 9.5 | 10 |
+| remanence | 2 | 115 us | - | 28.3 to 28.6 (CI run of 9d37e28) | 57 |
 
-The gate-level current bench is the longest single run (78 min against its 90-min allowance), and the checkerboard at ss_cold the longest co-simulated one. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
+The current bench's logic run (the controller as kit cells at a 0.1 fC charge tolerance) is the longest single run, over 90 min, and the checkerboard at ss_cold the longest co-simulated one. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
