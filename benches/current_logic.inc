@@ -1,9 +1,14 @@
 * SACRA supply current during the 10 us ramp, controller as kit cells alone
 .include ../spice/sacra_macro.sp
 .include ctrl_gates.inc
-.include clock_analog.inc
 .include macro_pins.inc
 .include host_pins.inc
+
+* CLOCK
+* Its rising edges fall where those of the macro run's logic clock do (25 ns into each period),
+* so both controllers step on the same edges and differ only by the co-simulation delay.
+vclock clock_source 0 pulse(0 {vdd} 24.5n 1n 1n 24n 50n)
+rclock clock_source clk 50
 
 * The bias pin has no macro behind it here, so a resistor keeps it from floating.
 rbias_pin vdda ibias 600k
@@ -51,10 +56,13 @@ rsa_out2 sa_out2 0 1k
 rsa_out3 sa_out3 0 1k
 
 .save i(vccd) v(ctl_ramp_run) v(ramp_done) v(busy)
-* The kit cells' inner nodes hold a few femtocoulombs, so ngspice's default charge tolerance
-* (10 fC) leaves their steps unchecked and flops took wrong values at random (simulated-logic
-* note). The step stays under the host's co-simulation delay.
-.option chgtol=1e-16
+* The step stays under the host's co-simulation delay. The smallest charges that hold state in
+* this deck are the kit cells' inner nodes (a few fC), so the charge tolerance sits at 1 fC, below
+* them; at the 0.1 fC of [spice] options, needed for the bit cells, this run took 128 min and gave
+* the same sequence and a logic share 0.04 uA lower (simulation-cost note). The truncation
+* tolerance stays at 1, as the event-driven host sets it: at 7 the flops took wrong states in a
+* development run with a smooth clock.
+.option chgtol=1e-15
 .tran 1n {t_stop} 0 10n
 
 .control

@@ -15,9 +15,8 @@
 
 .save i(vdda) i(vccd) v(busy)
 
-* At ngspice's default charge tolerance the kit-cell flops can take wrong states (simulated-logic
-* note), so the erase length printed here is not exact. The controller still reaches OFF before
-* 6 us, and a tolerance that follows the flops would more than double the run.
+* The charge tolerance of [spice] options (0.1 fC) keeps the kit-cell flops' inner nodes in the
+* step control, so the erase after reset follows the sequence (simulated-logic note).
 .tran 20n 8u 0 2n
 .meas tran busy_end when v(busy)={vdd/2} fall=last
 .meas tran vdda_ua avg par('-i(vdda)*1e6') from=6u to=8u

@@ -95,13 +95,13 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-3
      - The current bench pulsed start at a fixed time, and its kit-cell controller erased twice after one reset, so the start was lost and ``ramp_current`` had no value.
      - serious
-     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; the kit-cell run now sets chgtol to 0.1 fC (note ``simulated-logic``). The release of rst_n is synchronised, and the current bench's host waits for busy. powerup and adaptive still pulse start at a fixed time, 0.275 us after the erase ends.
+     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; every deck now sets chgtol to 0.1 fC (notes ``simulated-logic`` and ``cell-flip-between-steps``). The release of rst_n is synchronised, and the current bench's host waits for busy. powerup and adaptive still pulse start at a fixed time, 0.275 us after the erase ends.
      - current prints ``erase_us`` and ``ramp_lag_ns`` and fails when the two controllers are out of step; row ``ramp_current``.
    * - FL-4
      - checker reads whole words wrong at ff_hot and fs_hot, and powerup differs from the probed cells in 2 bits at fs_hot.
      - serious
-     - Open. A lead is the same charge tolerance on the cell nodes (note ``simulated-logic``).
-     - Rows ``checkerboard`` and ``powerup_readout``, listed in ``signoff/pending``.
+     - Partly the solver: a resolved bit cell flipped within one 0.16 ns step with nothing driving it (adaptive at tt), and with chgtol at 0.1 fC in every deck checker and powerup read 0 at fs_hot in development runs. At ff_hot checker still reads 8 errors and powerup 2 bits in one sample; cause open (notes ``cell-flip-between-steps`` and ``checker-words``).
+     - Rows ``checkerboard`` and ``powerup_readout``, listed in ``signoff/pending``; ``adaptive_readout``.
    * - FL-5
      - The extracted core may lose the 6 degrees of margin that the schematic has at sf_cold.
      - moderate

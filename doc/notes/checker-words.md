@@ -15,3 +15,7 @@ Not made yet for the writes: the cause is open, and `checkerboard` stays in `sig
 ## Later runs
 
 In the CI run of commit 9d37e28, with `bypass=1` in every deck, checker read 4 wrong bits at ff_hot and 8 at fs_hot, 0 at tt, ss_cold and sf_cold (checker, schematic). A development run of checker at tt with a 50 ns step limit in place of 11 ns read 1 error where 11 ns reads 0. The count moves with the solver's settings, so the write or read that fails is marginal rather than broken outright; the cause is still open and the row stays in `signoff/pending`.
+
+## With the 0.1 fC charge tolerance
+
+A bit cell of the adaptive bench flipped within one 0.16 ns time step with nothing driving it (note: A bit cell flipped between two time points), and every deck now runs with chgtol at 0.1 fC. Development runs with that setting (schematic): checker at fs_hot read 0 errors (4 in the CI run of dfe2ca2, 8 in that of 9d37e28) in 30 min with six other runs beside it, so the misses at fs_hot followed the solver and not the circuit. At ff_hot it read 8 errors (0 in the CI run of dfe2ca2, 4 in that of 9d37e28): addresses 16 and 18 after the checkerboard, each a whole word of zeros read as ones, 34 min with six other runs beside it. That corner still misses, and its cause is open. powerup at fs_hot read 0 in both samples. powerup at ff_hot still read 2 bits in sample 1 (0 in sample 2): cells r10c11 and r14c11, on the same bitlines, both went from 0 to 1 between the 100 ns points at 31.5 and 31.6 us, 0.9 and 1.7 us before their own reads, while row 6 was read; the cause of that is open.

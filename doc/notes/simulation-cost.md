@@ -41,3 +41,20 @@ The cost of the next CI run is in the README's table.
 Commit 9d37e28 also held the gate-level current bench to 5 ns. On the controller of 241 cells (the erase fix) the run in CI went wrong: the supply stayed active until about 4.8 us instead of 3.15 us, the start pulse at 3.175 us was ignored while the controller was busy, ramp_run never rose, the bench's measures failed and row ramp_current gave no value. The deck was put back to the 2 ns step of commit 46b1dd8, and a development run of its first 6 us at tt then showed the same: busy fell at 5.15 us and bias_en never rose. So the step is not the cause. The sleep bench, with the same netlist and the 2 ns step, left the erase at 3.15 us at ff_hot in the same CI run. Why the erase after reset lasts 2 us longer in the current bench at tt is open; row ramp_current is listed in `signoff/pending`.
 
 The cause was found later on the kit-cell netlist alone: ngspice's default charge tolerance lets the solver take wrong states in the kit cells (note on the simulated controller). The gate-level current bench is gone. The current bench now runs the macro with the controller co-simulated (about 2 min at tt) and then the controller as kit cells alone through the same sequence with a 0.1 fC charge tolerance, and adds the two supplies. In a development run at tt the macro run took 104 s. The logic run needs 26.6 us of the sequence, and at that tolerance it had not finished after 90 min of CPU: the first 6 us of the controller alone, of which the controller was active for 3.25 us, took 517 s (8828 time points), about 160 s a microsecond while the controller runs. Row ramp_current stays in `signoff/pending` until the logic run is cut to a size that CI can hold.
+
+## The logic run of the current bench (session of 2026-12-25, morning)
+
+Development runs of the logic run alone at tt, controller as kit cells with the co-simulated host, 0.1 or 1 fC charge tolerance, four to eight runs side by side (CPU seconds from `rusage all`):
+
+| Clock | Truncation tolerance (trtol) | chgtol | Simulated | Time points (rejected) | Iterations | CPU | Sequence |
+|---|---|---|---|---|---|---|---|
+| trapezoid, edges at 0.5 ns | 1 (XSPICE's default) | 0.1 fC | 26.6 us | 222712 (63251) | 778316 | 7699 s | right, busy falls at 3.2515 us; logic share 15.93 uA, sum 139.62 uA |
+| trapezoid, edges at 0.5 ns | 1 | 1 fC | 26.6 us | 119356 (33507) | 477534 | 4317 s | right, busy falls at 3.2515 us; logic share 15.97 uA, sum 139.64 uA |
+| smooth (tanh of a sine), edges at 0.5 ns | 1 | 0.1 fC | 6 us | 19423 (5787) | 79582 | 704 s | not read |
+| trapezoid, edges at 25 ns | 7 | 0.1 fC | 6 us | 15587 (3848) | 67718 | 639 s | not read |
+| smooth, edges at 25 ns | 7 | 0.1 fC | 26.6 us | 25717 (7786) | 161422 | 1463 s | wrong: the erase after reset ended at 2.33 us and the ramp began 10.4 us early |
+
+- Both whole runs at a truncation tolerance of 1 followed the sequence, and 1 fC moved the logic share by 0.04 uA against 0.1 fC, far under a tenth of the row's margin (250 uA against about 140). The logic run uses 1 fC: it holds no bit cell, and its smallest stored charges are the kit cells' inner nodes (a few fC). It still takes about 72 min, over the plan's 20 min a run; its `minutes` is 110.
+- In both, the kit-cell controller started the ramp 36 ns before the co-simulated one, which failed the bench's own check (at most half a clock). That was the clock's phase, not the logic: the logic run's trapezoid clock rose 0.5 ns into each period and the macro run's logic clock 25 ns into it, and the co-simulated controller's outputs come 12 ns after its edge. The logic run's clock now rises with the macro run's, and the check stays.
+- The event-driven host sets ngspice's truncation tolerance to 1 unless the deck says otherwise (the macro decks keep 7 with `xtrtol=7`). With 7 and a smooth clock the whole run took a fifth of the CPU of the first row, but the kit-cell flops took wrong states, so neither is used. A whole run with 7 and the trapezoid clock had not ended after 53 min.
+- Matrix load (the devices' model evaluation) is 67 to 70% of the CPU in every run; the controller is 3126 transistors of kit cells, besides the control buffers.
