@@ -15,8 +15,12 @@
 
 .save i(vdda) i(vccd) v(busy)
 
-* The charge tolerance of [spice] options (0.1 fC) keeps the kit-cell flops' inner nodes in the
-* step control, so the erase after reset follows the sequence (simulated-logic note).
+* At ngspice's default charge tolerance (10 fC) the kit-cell flops took wrong states and the
+* erase after reset ended at 3.05 us; at 0.1 fC, below the charge on their inner nodes and on the
+* bit cells' nodes, it ends at 3.25 us as the controller's sequence sets it (simulated-logic
+* note). Bypass is on here, unlike the sign-off's options: the run that gave that sequence
+* (16.7 min) had it on.
+.option chgtol=1e-16 bypass=1
 .tran 20n 8u 0 2n
 .meas tran busy_end when v(busy)={vdd/2} fall=last
 .meas tran vdda_ua avg par('-i(vdda)*1e6') from=6u to=8u

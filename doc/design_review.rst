@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
      - Whole-macro runs at 20 MHz were estimated at hours of CPU time for CI.
      - serious
      - One access per clock, 1 ns edges, forced 10 us ramps where the row allows, no clock in the ramp benches.
-     - The simulation-cost table in the README, measured on this design. The CI run of 46b1dd8 took 134 min and exceeded the CI's limit; the cuts (bypass, a uniqueness bench of two regulated arrays, shared runs for the project's rows) are in the simulation-cost note. The plan's budget of 60 min is not met.
+     - The simulation-cost table in the README, measured on this design. The CI run of 46b1dd8 took 134 min and exceeded the CI's limit; the cuts (a uniqueness bench of two regulated arrays, shared runs for the project's rows, and bypass, since taken back in the macro decks for the flipped bit cells of FL-4) are in the simulation-cost note. The plan's budget of 60 min is not met.
    * - DR-8
      - A comparator that only clamps the ramp chatters around vref.
      - moderate
@@ -95,13 +95,13 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-3
      - The current bench pulsed start at a fixed time, and its kit-cell controller erased twice after one reset, so the start was lost and ``ramp_current`` had no value.
      - serious
-     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; every deck now sets chgtol to 0.1 fC (notes ``simulated-logic`` and ``cell-flip-between-steps``). The release of rst_n is synchronised, and the current bench's host waits for busy. powerup and adaptive still pulse start at a fixed time, 0.275 us after the erase ends.
+     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; the decks with the controller as kit cells now set chgtol at or below 1 fC (notes ``simulated-logic`` and ``cell-flip-between-steps``). The release of rst_n is synchronised, and the current bench's host waits for busy. powerup and adaptive still pulse start at a fixed time, 0.275 us after the erase ends.
      - current prints ``erase_us`` and ``ramp_lag_ns`` and fails when the two controllers are out of step; row ``ramp_current``.
    * - FL-4
      - checker reads whole words wrong at ff_hot and fs_hot, and powerup differs from the probed cells in 2 bits at fs_hot.
      - serious
-     - Partly the solver: a resolved bit cell flipped within one 0.16 ns step with nothing driving it (adaptive at tt), and with chgtol at 0.1 fC in every deck checker and powerup read 0 at fs_hot in development runs. At ff_hot checker still reads 8 errors and powerup 2 bits in one sample; cause open (notes ``cell-flip-between-steps`` and ``checker-words``).
-     - Rows ``checkerboard`` and ``powerup_readout``, listed in ``signoff/pending``; ``adaptive_readout``.
+     - Partly the solver: a resolved bit cell flipped within one 0.16 ns step with nothing driving it (adaptive at tt), and with chgtol at 0.1 fC in every deck checker and powerup read 0 at fs_hot. At ff_hot checker still read 8 errors and powerup 2 bits in one sample; those two cells also flipped within one step, and neither flips with bypass off or with the Sparse solver (development runs). 0.1 fC doubled the macro benches' cost and was taken back. The macro decks now run with bypass off, which ended the flip at tt; checker still reads 8 errors at ff_hot, and powerup read 7 flipped cells at ff_hot sample 1, each in the first step after the controller's outputs began to switch (development runs). Which setting ends the flips is left to the cost work, with that signature as its lead (notes ``cell-flip-between-steps`` and ``checker-words``).
+     - Rows ``checkerboard`` and ``powerup_readout``, listed in ``signoff/pending``; ``adaptive_readout`` at tt.
    * - FL-5
      - The extracted core may lose the 6 degrees of margin that the schematic has at sf_cold.
      - moderate

@@ -18,7 +18,7 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), except row ramp_current. A CI run of commit dfe2ca2, which changes the controller (reset release synchronised, 246 cells) and the current bench, had not ended when this was written, so its figures are not in this table; its costs are in the cost table below. Row ramp_current has no value: the current bench now adds the supply of the macro with the controller co-simulated (124.0 uA over the ramp at tt) to that of the controller as kit cells alone through the same sequence, and that logic run, which needs a 0.1 fC charge tolerance to follow its sequence (note: Kit-cell controller took wrong states in ngspice), did not finish within its 90 min. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
+Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), except where a row names another run. The CI run of commit dfe2ca2 (reset release synchronised, 246 cells) changed the rows checkerboard, powerup_readout and adaptive_readout, which now carry its figures; its passing figures were not kept. Row ramp_current is the sum of two runs at tt (architecture, Benches): the analog supplies from the macro run with the controller co-simulated, and the logic supply from the controller's kit-cell netlist alone through the same sequence, at a 1 fC charge tolerance and with its clock rising in phase with the macro run's. The misses of checkerboard and powerup_readout are at least partly the solver's: probed reruns showed resolved bit cells flip within one time step of about 0.2 ns with their wordlines off, each in the first step after the controller's outputs began to switch (design note: A bit cell flipped between two time points). A charge tolerance of 0.1 fC in every deck doubled the cost of every macro bench (CI run of commit a042238) and was taken back; the macro decks now run with bypass off, ngspice's default, which ended the flip that adaptive_readout read at tt but not those at ff_hot, and the two rows stay in `signoff/pending`. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
@@ -27,13 +27,13 @@ Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` 
 | ramp_90us | at least 76.5, at most 103.5 us | ramp90 | 79.49 at ff_hot | 79.49 to 100.25 | met (5 runs), schematic |
 | vpuf_final | at least 1.44, at most 1.56 V | vfinal | 1.526 at sf_cold sample 3 | 1.485 to 1.526 | met (50 runs), schematic |
 | loop_phase_margin | at least 45 deg | pm | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | 51.09 to 85.64 | met (20 runs), schematic; the row is stated on the extracted netlist, not drawn yet |
-| checkerboard | at most 0 | checker | 8 at fs_hot | 0 to 8 (4 at ff_hot, 0 at tt, ss_cold, sf_cold) | missed, pending |
-| powerup_readout | at most 0 | powerup | 2 at fs_hot sample 1 | 0 to 2 | missed in 1 of 10 runs, pending |
-| uniqueness | 2 | 27 us, two regulated arrays | 1.7 to 1.9 | 1.7 to 1.9 | 4 |
+| checkerboard | at most 0 | checker | 8 at ff_hot (development run, bypass off) | 0 to 4 in the CI run of dfe2ca2 (bypass on) | missed, pending: whole words read wrong at ff_hot, cause open |
+| powerup_readout | at most 0 | powerup | 7 at ff_hot sample 1 (development run, bypass off) | 0 to 7 (0 in both fs_hot samples) | missed, pending: cells flipped within one solver step |
+| uniqueness | at least 0.40, at most 0.60 | uniqueness | 0.520 at tt | 0.508 to 0.520 | met (2 runs), schematic |
 | adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.34 at tt sample 2 | 85.34 to 94.55 | met (2 runs), schematic |
-| adaptive_readout | at most 0 | adaptive | 0 | 0 to 0 | met (2 runs), schematic |
-| ramp_current | at most 250 uA | current | no value: the logic run did not finish (see above) | - | pending; macro share 124.0 at tt |
-| sleep_current | at most 2 uA | sleep | 0.3111 at ff_hot | - | met (1 run), schematic |
+| adaptive_readout | at most 0 | adaptive | 0 at tt (development runs, bypass off) | 0 to 0 | met (2 runs), schematic |
+| ramp_current | at most 250 uA | current | 139.64 at tt (development runs: analog 124.0, logic 15.97) | - | met (1 run), schematic |
+| sleep_current | at most 2 uA | sleep | 0.4215 at ff_hot (CI run of a042238, 0.1 fC charge tolerance) | - | met (1 run), schematic |
 | adaptive_cold, adaptive_hot, model_agreement | | model, agreement | - | - | not built yet |
 | adaptive_cold_gain, adaptive_hot_gain | stretch | model | - | - | not built yet (stretch rows gate nothing) |
 | ctrl_bench, ctrl_reset, flow_* | | ctrl_bench, ctrl_reset, flow | - | - | not built yet |

@@ -18,4 +18,8 @@ In the CI run of commit 9d37e28, with `bypass=1` in every deck, checker read 4 w
 
 ## With the 0.1 fC charge tolerance
 
-A bit cell of the adaptive bench flipped within one 0.16 ns time step with nothing driving it (note: A bit cell flipped between two time points), and every deck now runs with chgtol at 0.1 fC. Development runs with that setting (schematic): checker at fs_hot read 0 errors (4 in the CI run of dfe2ca2, 8 in that of 9d37e28) in 30 min with six other runs beside it, so the misses at fs_hot followed the solver and not the circuit. At ff_hot it read 8 errors (0 in the CI run of dfe2ca2, 4 in that of 9d37e28): addresses 16 and 18 after the checkerboard, each a whole word of zeros read as ones, 34 min with six other runs beside it. That corner still misses, and its cause is open. powerup at fs_hot read 0 in both samples. powerup at ff_hot still read 2 bits in sample 1 (0 in sample 2): cells r10c11 and r14c11, on the same bitlines, both went from 0 to 1 between the 100 ns points at 31.5 and 31.6 us, 0.9 and 1.7 us before their own reads, while row 6 was read; the cause of that is open.
+A bit cell of the adaptive bench flipped within one 0.16 ns time step with nothing driving it (note: A bit cell flipped between two time points), and every deck was run with chgtol at 0.1 fC for a while. Development runs with that setting (schematic): checker at fs_hot read 0 errors (4 in the CI run of dfe2ca2, 8 in that of 9d37e28) in 30 min with six other runs beside it, so the misses at fs_hot followed the solver and not the circuit. At ff_hot it read 8 errors (0 in the CI run of dfe2ca2, 4 in that of 9d37e28): addresses 16 and 18 after the checkerboard, each a whole word of zeros read as ones, 34 min with six other runs beside it. That corner still misses, and its cause is open. powerup at fs_hot read 0 in both samples. powerup at ff_hot still read 2 bits in sample 1 (0 in sample 2): cells r10c11 and r14c11, on the same bitlines, both went from 0 to 1 between the 100 ns points at 31.5 and 31.6 us, 0.9 and 1.7 us before their own reads, while row 6 was read. A probed rerun showed both flip within one 0.14 ns step with nothing driving them, and neither flips with bypass off or with the Sparse solver (note: A bit cell flipped between two time points). The CI run of commit a042238 with that setting read the same at checker's five corners, but each checker run took 36 to 55 min, so the macro benches went back to the default tolerance and the rows stay in `signoff/pending`.
+
+## With bypass off
+
+The macro decks now run with bypass off and the default charge tolerance. A development run of checker at ff_hot with that setting read 8 errors again (schematic), 27 min with four other runs beside it. ff_hot has now read 8 errors under two solver settings and 0 or 4 under others, and the addresses of the 0.1 fC run, 16 and 18, are row 4, the row whose read also preceded the flipped cells of powerup at ff_hot. A powerup rerun with Gear integration read one whole word inverted with its cells intact (note: A bit cell flipped between two time points). The cause is open; the next step is the probed checker run at ff_hot that the next issue asks for (wordline, write enable, column select, sense enable, precharge, bitlines and cell nodes of the failing words).

@@ -26,7 +26,7 @@ A faster clock edge did not help. At the default tolerances two of the five sett
 
 ## Fix
 
-- Every deck runs with chgtol at 0.1 fC (`[spice]` options of the sign-off configuration). At first only the current bench's logic run had it; a bit cell of the adaptive bench then flipped the same way (note: A bit cell flipped between two time points), and the setting moved to every deck. The clock buffer that we tried first is not in the design.
+- The decks that run the controller as kit cells set chgtol below the charge on the cells' inner nodes: the sleep bench 0.1 fC (it also holds the bit cells), the current bench's logic run 1 fC. A bit cell of the adaptive bench later flipped the same way at the default tolerance; 0.1 fC in every deck doubled the cost of the macro benches and was taken back for them (note: A bit cell flipped between two time points). The clock buffer that we tried first is not in the design.
 - The release of rst_n is synchronised by two flops on the gated clock, as the plan asks, so every flop leaves RESET at the same edge (246 cells). The erase after reset now ends at 3.25 us.
 - The host in the current bench waits for busy to fall before it pulses start, as a user of the macro would.
 

@@ -30,7 +30,7 @@ The CI run of commit 46b1dd8 took 133 min 51 s and 666 CPU-min on a clean clone 
 
 ### Fix
 
-- `bypass=1` for every deck (`[spice]` options).
+- `bypass=1` for every deck (`[spice]` options). Later taken back in the macro decks, where it let resolved bit cells flip within one step (note: A bit cell flipped between two time points); only the two decks with the controller as kit cells keep it.
 - The uniqueness bench simulates the two chips as two ramp generators, regulators and arrays driven by the sources of the ramp benches, and reads each response from the cell nodes; row powerup_readout holds the readout to those nodes. About 5 min a run against 19.
 - The project's own rows use the runs of the specification's rows (settled_done_edges on the vfinal samples, loop_sign at the pm points, readout_cycles on the powerup samples, remanence_fhd on the remanence samples): 17 runs fewer.
 
@@ -52,9 +52,22 @@ Development runs of the logic run alone at tt, controller as kit cells with the 
 | trapezoid, edges at 0.5 ns | 1 | 1 fC | 26.6 us | 119356 (33507) | 477534 | 4317 s | right, busy falls at 3.2515 us; logic share 15.97 uA, sum 139.64 uA |
 | smooth (tanh of a sine), edges at 0.5 ns | 1 | 0.1 fC | 6 us | 19423 (5787) | 79582 | 704 s | not read |
 | trapezoid, edges at 25 ns | 7 | 0.1 fC | 6 us | 15587 (3848) | 67718 | 639 s | not read |
+| trapezoid, edges at 25 ns | 7 | 0.1 fC | 26.6 us | 69296 (17190) | 302478 | 3250 s | wrong: the erase after reset ended one clock early (3.226 us) and the ramp began 61 ns before the macro run's |
 | smooth, edges at 25 ns | 7 | 0.1 fC | 26.6 us | 25717 (7786) | 161422 | 1463 s | wrong: the erase after reset ended at 2.33 us and the ramp began 10.4 us early |
 
 - Both whole runs at a truncation tolerance of 1 followed the sequence, and 1 fC moved the logic share by 0.04 uA against 0.1 fC, far under a tenth of the row's margin (250 uA against about 140). The logic run uses 1 fC: it holds no bit cell, and its smallest stored charges are the kit cells' inner nodes (a few fC). It still takes about 72 min, over the plan's 20 min a run; its `minutes` is 110.
 - In both, the kit-cell controller started the ramp 36 ns before the co-simulated one, which failed the bench's own check (at most half a clock). That was the clock's phase, not the logic: the logic run's trapezoid clock rose 0.5 ns into each period and the macro run's logic clock 25 ns into it, and the co-simulated controller's outputs come 12 ns after its edge. The logic run's clock now rises with the macro run's, and the check stays.
-- The event-driven host sets ngspice's truncation tolerance to 1 unless the deck says otherwise (the macro decks keep 7 with `xtrtol=7`). With 7 and a smooth clock the whole run took a fifth of the CPU of the first row, but the kit-cell flops took wrong states, so neither is used. A whole run with 7 and the trapezoid clock had not ended after 53 min.
+- The event-driven host sets ngspice's truncation tolerance to 1 unless the deck says otherwise (the macro decks keep 7 with `xtrtol=7`). With 7 the whole run took a fifth (smooth clock) or 42% (trapezoid clock) of the CPU of the first row, but in both the kit-cell flops took wrong states, so 7 is not used.
 - Matrix load (the devices' model evaluation) is 67 to 70% of the CPU in every run; the controller is 3126 transistors of kit cells, besides the control buffers.
+
+## A charge tolerance of 0.1 fC in every deck (CI run of commit a042238)
+
+Commit a042238 set chgtol to 0.1 fC in the sign-off's `[spice]` options, for the flipped bit cells (note: A bit cell flipped between two time points). Its CI run on a clean clone, with six runs at a time, gave these minutes a run, against the CI run of dfe2ca2 at the default tolerance:
+
+| Bench | a042238 (0.1 fC) | dfe2ca2 (default) |
+|---|---|---|
+| checker | 41 at tt; 36 to 55 | 21.3 at tt; 18.5 to 35.0 |
+| powerup | 10 at tt; 10 to 12 in the first five runs | 5.7 to 6.1 at tt; 5.0 to 10.0 |
+| sleep | 17 | 9.5 |
+
+The macro benches' cost about doubled, which the sign-off cannot hold (FL-2), so the macro benches went back to the default tolerance. The sleep bench keeps 0.1 fC (its kit-cell controller follows its sequence only then, at 8 min more) and the current bench's logic run 1 fC.
