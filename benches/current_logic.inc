@@ -5,9 +5,14 @@
 .include host_pins.inc
 
 * CLOCK
-* Its rising edges fall where those of the macro run's logic clock do (25 ns into each period),
-* so both controllers step on the same edges and differ only by the co-simulation delay.
-vclock clock_source 0 pulse(0 {vdd} 24.5n 1n 1n 24n 50n)
+* The macro run's logic clock rises 25 ns into each period, at 125 ns among others, where rst_n
+* is released (macro_pins.inc); the co-simulated controller sees that edge before the release
+* and leaves reset on the edge at 175 ns. Here the edges rise 5 ns sooner, 20 ns into each
+* period, so the edge at 120 ns falls clear before the release and the kit cells also leave
+* reset on the next one, 5 ns before the macro run's. With edges 24.5 ns into each period the
+* kit-cell flops saw the release before their edge at 125 ns and ran one clock ahead (CI run of
+* 63f3af2: busy fell at 3.226 us against 3.288 us, ramp 61 ns early; simulated-logic note).
+vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 rclock clock_source clk 50
 
 * The bias pin has no macro behind it here, so a resistor keeps it from floating.

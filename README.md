@@ -18,35 +18,35 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Schematic figures from the CI run of commit 9d37e28 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), except where a row names another run. The CI run of commit dfe2ca2 (reset release synchronised, 246 cells) changed the rows checkerboard, powerup_readout and adaptive_readout, which now carry its figures; its passing figures were not kept. Row ramp_current is the sum of two runs at tt (architecture, Benches): the analog supplies from the macro run with the controller co-simulated, and the logic supply from the controller's kit-cell netlist alone through the same sequence, at a 1 fC charge tolerance and with its clock rising in phase with the macro run's. The misses of checkerboard and powerup_readout are at least partly the solver's: probed reruns showed resolved bit cells flip within one time step of about 0.2 ns with their wordlines off, each in the first step after the controller's outputs began to switch (design note: A bit cell flipped between two time points). A charge tolerance of 0.1 fC in every deck doubled the cost of every macro bench (CI run of commit a042238) and was taken back; the macro decks now run with bypass off, ngspice's default, which ended the flip that adaptive_readout read at tt but not those at ff_hot, and the two rows stay in `signoff/pending`. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
+Schematic figures from the CI run of commit 63f3af2 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), the first with bypass off in the macro decks, except where a row names another run. Row ramp_current is the sum of two runs at tt (architecture, Benches): the analog supplies from the macro run with the controller co-simulated, and the logic supply from the controller's kit-cell netlist alone through the same sequence, at a 1 fC charge tolerance and with its clock rising 5 ns before the macro run's, clear of the reset release (design note: Kit-cell controller took wrong states in ngspice). The misses of checkerboard and powerup_readout are at least partly the solver's: probed reruns showed resolved bit cells flip within one time step of about 0.2 ns with their wordlines off, each in the first step after the controller's outputs began to switch (design note: A bit cell flipped between two time points). A charge tolerance of 0.1 fC in every deck doubled the cost of every macro bench (CI run of commit a042238) and was taken back; the macro decks now run with bypass off, ngspice's default, which ended the flip that adaptive_readout read at tt but not those at ff_hot, and the two rows stay in `signoff/pending`. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
-| ramp_10us | at least 8.5, at most 11.5 us | ramp10 | 8.749 at ff_hot | 8.749 to 11.109 | met (5 runs), schematic |
-| ramp_50us | at least 42.5, at most 57.5 us | ramp50 | 44.16 at ff_hot | 44.16 to 55.69 | met (5 runs), schematic |
-| ramp_90us | at least 76.5, at most 103.5 us | ramp90 | 79.49 at ff_hot | 79.49 to 100.25 | met (5 runs), schematic |
+| ramp_10us | at least 8.5, at most 11.5 us | ramp10 | 8.735 at ff_hot | 8.735 to 11.117 | met (5 runs), schematic |
+| ramp_50us | at least 42.5, at most 57.5 us | ramp50 | 44.06 at ff_hot | 44.06 to 55.57 | met (5 runs), schematic |
+| ramp_90us | at least 76.5, at most 103.5 us | ramp90 | 79.34 at ff_hot | 79.34 to 100.03 | met (5 runs), schematic |
 | vpuf_final | at least 1.44, at most 1.56 V | vfinal | 1.526 at sf_cold sample 3 | 1.485 to 1.526 | met (50 runs), schematic |
 | loop_phase_margin | at least 45 deg | pm | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | 51.09 to 85.64 | met (20 runs), schematic; the row is stated on the extracted netlist, not drawn yet |
-| checkerboard | at most 0 | checker | 8 at ff_hot (development run, bypass off) | 0 to 4 in the CI run of dfe2ca2 (bypass on) | missed, pending: whole words read wrong at ff_hot, cause open |
-| powerup_readout | at most 0 | powerup | 7 at ff_hot sample 1 (development run, bypass off) | 0 to 7 (0 in both fs_hot samples) | missed, pending: cells flipped within one solver step |
-| uniqueness | at least 0.40, at most 0.60 | uniqueness | 0.520 at tt | 0.508 to 0.520 | met (2 runs), schematic |
-| adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.34 at tt sample 2 | 85.34 to 94.55 | met (2 runs), schematic |
-| adaptive_readout | at most 0 | adaptive | 0 at tt (development runs, bypass off) | 0 to 0 | met (2 runs), schematic |
-| ramp_current | at most 250 uA | current | 139.64 at tt (development runs: analog 124.0, logic 15.97) | - | met (1 run), schematic |
-| sleep_current | at most 2 uA | sleep | 0.4215 at ff_hot (CI run of a042238, 0.1 fC charge tolerance) | - | met (1 run), schematic |
+| checkerboard | at most 0 | checker | 8 at ff_hot | 0 to 8 (8 at fs_hot, 0 at tt, ss_cold, sf_cold) | missed, pending: whole words read wrong at the fast hot corners, cause open |
+| powerup_readout | at most 0 | powerup | 7 at ff_hot sample 1 | 0 to 7 (2 at ss_cold sample 1, 0 in 8 runs) | missed, pending: cells flipped within one solver step at ff_hot, a read miss at ss_cold |
+| uniqueness | at least 0.40, at most 0.60 | uniqueness | 0.523 at tt | 0.512 to 0.523 | met (2 runs), schematic |
+| adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.19 at tt sample 2 | 85.19 to 94.44 | met (2 runs), schematic |
+| adaptive_readout | at most 0 | adaptive | 0 at tt | 0 to 0 | met (2 runs), schematic |
+| ramp_current | at most 250 uA | current | no value in the CI run of 63f3af2: its kit-cell controller left reset one clock early, fixed since (see above); analog share 123.9 | - | pending the next CI run |
+| sleep_current | at most 2 uA | sleep | 0.4215 at ff_hot | - | met (1 run), schematic |
 | adaptive_cold, adaptive_hot, model_agreement | | model, agreement | - | - | not built yet |
 | adaptive_cold_gain, adaptive_hot_gain | stretch | model | - | - | not built yet (stretch rows gate nothing) |
 | ctrl_bench, ctrl_reset, flow_* | | ctrl_bench, ctrl_reset, flow | - | - | not built yet |
-| bias_pedestal | at least -40, at most 40 mV | ramp10 | 33.49 at fs_hot | 24.55 to 33.49 | met (5 runs), schematic |
-| bias_peak | at most 40 mV | ramp10 | 33.50 at fs_hot | 24.55 to 33.50 | met (5 runs), schematic |
-| ramp_start | at most 1.5 us | ramp10 | 1.184 at fs_hot | 1.054 to 1.184 | met (5 runs), schematic |
+| bias_pedestal | at least -40, at most 40 mV | ramp10 | 33.59 at fs_hot | 24.51 to 33.59 | met (5 runs), schematic |
+| bias_peak | at most 40 mV | ramp10 | 33.61 at fs_hot | 24.51 to 33.61 | met (5 runs), schematic |
+| ramp_start | at most 1.5 us | ramp10 | 1.183 at fs_hot | 1.052 to 1.183 | met (5 runs), schematic |
 | ramp_done_edges | at most 0 | ramp10 | 0 | 0 | met (5 runs), schematic |
-| settled_done_edges | at most 0 | vfinal | 0 | 0 | met (50 runs), schematic |
+| settled_done_edges | at most 0 | vfinal | 0 | 0 | met (10 runs), schematic |
 | loop_sign | at least 1 | pm | 1 | 1 | met (20 runs), schematic |
-| amp_gain | at least 40 dB | amp_cm | 73.00 at sf_cold | 73.00 to 73.12 | met (2 runs), schematic |
+| amp_gain | at least 40 dB | amp_cm | 72.99 at sf_cold | 72.99 to 73.12 | met (2 runs), schematic |
 | readout_cycles | 64 | powerup | 64 | 64 | met (10 runs), schematic |
-| remanence_fhd | at least 0.4 | remanence | 0.4727 at ss_cold sample 2 | 0.4727 to 0.5039 | met (2 runs), schematic |
-| remanence_pair | at most 2 | remanence | 22 at ss_cold sample 2 | 11 to 22 | missed, pending |
+| remanence_fhd | at least 0.4 | remanence | 0.4648 at ss_cold sample 1 | 0.4648 to 0.5039 | met (4 values, 2 runs), schematic |
+| remanence_pair | at most 2 | remanence | 19 at ss_cold sample 2 | 10 to 19 | missed, pending |
 
 ![Domain ramp for the three codes at tt](doc/ramps.png)
 
@@ -97,7 +97,7 @@ Design review DR-7 asked for the cost of the whole-macro runs to be measured. Th
 | amp_cm | 2 | DC sweeps | - | 1.5 to 1.6 | 3 |
 | checker | 5 | 51 us | 21.3 | 18.5 to 35.0 | 117 |
 | powerup | 10 | 38 us | 5.7 to 6.1 | 5.0 to 10.0 | 66 |
-| uniqueness | 2 | 27 us, two regulated arrays | 1.7 to 1.9 | 1.7 to 1.9 | 4 |
+| uniqueness | at least 0.40, at most 0.60 | uniqueness | 0.523 at tt | 0.512 to 0.523 | met (2 runs), schematic |
 | adaptive | 2 | 150 us | 11.5 to 11.6 | 11.5 to 11.6 | 23 |
 | current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 1.6 + over 90 (time-out) | - | over 92 |
 | sleep | 1 | 8 us, controller as kit cells | - | 9.5 | 10 |

@@ -31,3 +31,10 @@ A faster clock edge did not help. At the default tolerances two of the five sett
 - The host in the current bench waits for busy to fall before it pulses start, as a user of the macro would.
 
 With the default tolerance and a 2 ns limit the sleep bench ended its erase after reset at 3.05 us instead of 3.25 us and read 0.311 uA at ff_hot. With 0.1 fC it ends the erase at 3.2513 us and reads 0.4215 uA (0.1028 uA from vdda, 0.3188 uA from vccd), in 16.7 min with six other runs beside it (development run at ff_hot, schematic). An earlier development run at 0.1 fC, with more runs beside it, was stopped after 28 min.
+
+## The reset release and the logic run's clock
+
+The macro runs release rst_n from 125 to 126 ns, through 1 kOhm, and their co-simulated clock rises 25 ns into each period, so at 125 ns. The co-simulated controller samples the release on its edge at 175 ns. The current bench's logic run, with its clock moved to rise 24.5 ns into each period, had the kit-cell flops see the release before their edge at 125 ns (the clock reaches them through the clock gate and buffer): that controller ran one clock ahead, busy fell at 3.226 us against 3.288 us, and the ramp began 61 ns early, which failed the bench's check (CI run of commit 63f3af2). The stimulus, not the logic: a release that lands within a nanosecond of an edge may be taken on either edge.
+
+Fix: the logic run's clock rises 20 ns into each period, so its edge at 120 ns falls 5 ns before the release begins and both controllers leave reset on the following edge. A development run of the logic deck to 3.6 us had busy fall at 3.2715 us, 16 ns before the co-simulated controller's (3.2875 us in the CI run of 63f3af2), inside the check's half clock.
+

@@ -56,7 +56,7 @@ Development runs of the logic run alone at tt, controller as kit cells with the 
 | smooth, edges at 25 ns | 7 | 0.1 fC | 26.6 us | 25717 (7786) | 161422 | 1463 s | wrong: the erase after reset ended at 2.33 us and the ramp began 10.4 us early |
 
 - Both whole runs at a truncation tolerance of 1 followed the sequence, and 1 fC moved the logic share by 0.04 uA against 0.1 fC, far under a tenth of the row's margin (250 uA against about 140). The logic run uses 1 fC: it holds no bit cell, and its smallest stored charges are the kit cells' inner nodes (a few fC). It still takes about 72 min, over the plan's 20 min a run; its `minutes` is 110.
-- In both, the kit-cell controller started the ramp 36 ns before the co-simulated one, which failed the bench's own check (at most half a clock). That was the clock's phase, not the logic: the logic run's trapezoid clock rose 0.5 ns into each period and the macro run's logic clock 25 ns into it, and the co-simulated controller's outputs come 12 ns after its edge. The logic run's clock now rises with the macro run's, and the check stays.
+- In both, the kit-cell controller started the ramp 36 ns before the co-simulated one, which failed the bench's own check (at most half a clock). That was the clock's phase, not the logic: the logic run's trapezoid clock rose 0.5 ns into each period and the macro run's logic clock 25 ns into it, and the co-simulated controller's outputs come 12 ns after its edge. The logic run's clock was then moved to rise with the macro run's, 24.5 ns into each period, but that edge at 125 ns raced the release of rst_n: in the CI run of 63f3af2 the kit-cell controller left reset one clock early, busy fell at 3.226 us against 3.288 us, and the ramp began 61 ns before the co-simulated one, so the bench failed its check. The clock now rises 20 ns into each period, 5 ns before the macro run's edges and clear of the release; a development run of the logic deck to 3.6 us (608 s) had busy fall at 3.2715 us, 16 ns before the co-simulated controller's. The check stays.
 - The event-driven host sets ngspice's truncation tolerance to 1 unless the deck says otherwise (the macro decks keep 7 with `xtrtol=7`). With 7 the whole run took a fifth (smooth clock) or 42% (trapezoid clock) of the CPU of the first row, but in both the kit-cell flops took wrong states, so 7 is not used.
 - Matrix load (the devices' model evaluation) is 67 to 70% of the CPU in every run; the controller is 3126 transistors of kit cells, besides the control buffers.
 
