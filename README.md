@@ -85,22 +85,23 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 ## Simulation cost
 
-Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit dfe2ca2, from its deck's writing to its log's last line, with six runs in parallel on 8 cores and one development run beside them, so they stand close to CPU time but somewhat above it. The whole CI run had taken 74 min of wall time when this was written, and the table sums to about 440 CPU-min, against the plan's budget of 60 min (aim 30) and the architecture's 200 CPU-min: not met. The current bench's logic run is stopped by its 90-min time-out, so its sum is a lower bound.
+Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 63f3af2, the first with bypass off in the macro decks, from its deck's writing to its log's last line, with six runs in parallel on 8 cores and nothing else running, so they stand close to CPU time but somewhat above it. That CI run took 104.5 min of wall time, and its runs sum to about 513 CPU-min, against the plan's budget of 60 min (aim 30) and the architecture's 200 CPU-min and 20 min a run: not met, and the work of the next issue.
 
 | Bench | Runs | Simulated | Minutes a run at tt | Least to most, all runs | Sum of minutes |
 |---|---|---|---|---|---|
-| ramp10 | 5 | 35.4 us | 0.9 | 0.8 to 1.0 | 5 |
-| ramp50 | 5 | 88 us | 1.0 | 0.8 to 1.0 | 4 |
-| ramp90 | 5 | 145 us | 0.7 | 0.7 to 0.8 | 4 |
-| vfinal | 50 | 3 us | 0.7 | 0.5 to 1.1 | 39 |
-| pm | 20 | operating points and AC | 0.8 | 0.6 to 1.4 | 19 |
-| amp_cm | 2 | DC sweeps | - | 1.5 to 1.6 | 3 |
-| checker | 5 | 51 us | 21.3 | 18.5 to 35.0 | 117 |
-| powerup | 10 | 38 us | 5.7 to 6.1 | 5.0 to 10.0 | 66 |
-| uniqueness | at least 0.40, at most 0.60 | uniqueness | 0.523 at tt | 0.512 to 0.523 | met (2 runs), schematic |
-| adaptive | 2 | 150 us | 11.5 to 11.6 | 11.5 to 11.6 | 23 |
-| current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 1.6 + over 90 (time-out) | - | over 92 |
-| sleep | 1 | 8 us, controller as kit cells | - | 9.5 | 10 |
-| remanence | 2 | 115 us | - | 28.3 to 28.6 (CI run of 9d37e28) | 57 |
+| ramp10 | 5 | 35.4 us | 0.8 | 0.8 to 0.9 | 4 |
+| ramp50 | 5 | 88 us | 0.8 | 0.6 to 0.8 | 4 |
+| ramp90 | 5 | 145 us | 0.6 | 0.6 | 3 |
+| vfinal | 50 | 3 us | 0.6 | 0.2 to 0.8 | 31 |
+| pm | 20 | operating points and AC | 0.7 | 0.5 to 1.3 | 17 |
+| amp_cm | 2 | DC sweeps | - | 2.5 to 2.8 | 5 |
+| checker | 5 | 51 us | 28.3 | 25.3 to 55.0 (sf_cold) | 166 |
+| powerup | 10 | 38 us | 6.8 to 7.3 | 6.5 to 12.3 (sf_cold) | 80 |
+| uniqueness | 2 | 27 us, two regulated arrays | 1.6 | 1.6 | 3 |
+| adaptive | 2 | 150 us | 9.8 to 10.1 | 9.8 to 10.1 | 20 |
+| current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 2.3 + 79.7 | - | 82 |
+| sleep | 1 | 8 us, controller as kit cells | - | 19.4 | 19 |
+| remanence | 2 | 115 us | - | 30.9 to 31.8 | 63 |
+| fault swap_amp_inputs | 20 | pm again on the faulted copy | - | - | 16 |
 
-The current bench's logic run (the controller as kit cells at a 0.1 fC charge tolerance) is the longest single run, over 90 min, and the checkerboard at ss_cold the longest co-simulated one. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
+The current bench's logic run (the controller as kit cells at a 1 fC charge tolerance, bypass on) is the longest single run, 80 min, and the checkerboard at sf_cold the longest co-simulated one, 55 min. Against the CI run of dfe2ca2 (bypass on) the checker runs took two fifths more and the powerup runs a fifth more; the adaptive runs took less. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).

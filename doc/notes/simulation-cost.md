@@ -71,3 +71,18 @@ Commit a042238 set chgtol to 0.1 fC in the sign-off's `[spice]` options, for the
 | sleep | 17 | 9.5 |
 
 The macro benches' cost about doubled, which the sign-off cannot hold (FL-2), so the macro benches went back to the default tolerance. The sleep bench keeps 0.1 fC (its kit-cell controller follows its sequence only then, at 8 min more) and the current bench's logic run 1 fC.
+
+## Bypass off in the macro decks (CI run of commit 63f3af2)
+
+Commit 63f3af2 took bypass out of the sign-off's `[spice]` options (note: A bit cell flipped between two time points); the two decks with the controller as kit cells keep it. Its CI run on a clean clone, six runs at a time and nothing else running, took 104.5 min of wall time and about 513 CPU-min of simulation. Minutes a run, against the CI run of dfe2ca2 (bypass on):
+
+| Bench | 63f3af2 (bypass off) | dfe2ca2 (bypass on) |
+|---|---|---|
+| checker | 28.3 at tt; 25.3 to 55.0 (sf_cold) | 21.3 at tt; 18.5 to 35.0 |
+| powerup | 6.8 to 7.3 at tt; 6.5 to 12.3 (sf_cold) | 5.7 to 6.1 at tt; 5.0 to 10.0 |
+| adaptive | 9.8 to 10.1 | 11.5 to 11.6 |
+| remanence | 30.9 to 31.8 | 28.3 to 28.6 (CI run of 9d37e28) |
+| sleep (0.1 fC, bypass on) | 19.4 | 9.5 (default tolerance) |
+| current, logic run (1 fC, bypass on) | 79.7 | over 90 (0.1 fC, time-out) |
+
+Bypass off costs the macro benches about a fifth to two fifths more. The budget (200 CPU-min, 20 min a run) is further away than before; the where-the-time-goes tables of the next issue start from these runs.
