@@ -49,7 +49,7 @@ The sign-off's `[spice]` options no longer set `bypass=1`, so the macro decks ru
 | powerup, fs_hot, samples 1 and 2 | powerup_readout 0 and 0 | about 7 |
 | powerup, ff_hot, samples 1 and 2 | powerup_readout 7 and 0 | about 7 |
 
-So bypass off does not end the flips either. A probed rerun of powerup at ff_hot sample 1 (same deck, cell nodes, wordlines, bitlines and column controls saved at every time point) showed the same signature as before:
+The CI run of 63f3af2 read the same at ff_hot (7 and 0) and fs_hot (0 and 0), 0 at tt, sf_cold and ss_cold sample 2, and 2 bits at ss_cold sample 1 that are not flips: two bits of the first word read (address 0) differ from cells that hold their values from the ramp to the end of the run, a read miss. So bypass off does not end the flips either. A probed rerun of powerup at ff_hot sample 1 (same deck, cell nodes, wordlines, bitlines and column controls saved at every time point) showed the same signature as before:
 
 - Seven cells that held 1 read 0. The three probed, r5c14, r7c2 and r9c14, went to 0 together between the time points at 31.0370 us and 31.0372 us, a step of 0.2 ns after one of 10.2 ns, with their wordlines at 0 V; the other four, r6c10, r7c14, r9c10 and r12c14, changed between 31.0 and 31.1 us on the 100 ns grid of the sign-off's cell record.
 - Row 4 was being read: its wordline was up from 31.013 us, and the read had taken bl2, bl6, bl10 and bl14 to 0 V within 1.2 ns. Every flipped cell is on one of those columns and had its 1 node on the bitline at 0 V, behind an access transistor that was off.
@@ -66,4 +66,4 @@ Reruns of the same deck (powerup, ff_hot sample 1, bypass off) with one setting 
 
 A zero from one rerun does not show that a setting ends the flips, since any change of the step sequence moves where they can fall; the Gear run also shows a whole word read inverted with its cells intact, the same kind of miss as the checkerboard's (note: Checkerboard: whole words not written at ff_hot and fs_hot).
 
-Every flip seen so far thus falls in the first time step after the controller's outputs start to move, in cells whose stored 1 faces a bitline held at 0 V by the access of another row. A cell that flips in 0.2 ns with its wordline off is the solver's: the flipped state is the cell's other stable solution, and no tolerance check rejects a step that lands there. Which setting, or which change of the bench's bridges, keeps every deck out of it is left to the sign-off cost work of the next issue, with this signature as its lead; rows checkerboard and powerup_readout stay in `signoff/pending` until then.
+Every flip seen so far thus falls in the first time step after the controller's outputs start to move, in cells whose stored 1 faces a bitline held at 0 V by the access of another row. A cell that flips in 0.2 ns with its wordline off is the solver's: the flipped state is the cell's other stable solution, and the truncation-error check, which the charge tolerance floors, did not reject the step that landed there. Which setting, or which change of the bench's bridges, keeps every deck out of it is left to the sign-off cost work of the next issue, with this signature as its lead; rows checkerboard and powerup_readout stay in `signoff/pending` until then.
