@@ -95,7 +95,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-3
      - The current bench pulsed start at a fixed time, and its kit-cell controller erased twice after one reset, so the start was lost and ``ramp_current`` had no value.
      - serious
-     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; the decks with the controller as kit cells now set chgtol at or below 1 fC (notes ``simulated-logic`` and ``cell-flip-between-steps``). The release of rst_n is synchronised, and the current bench's host waits for busy. powerup and adaptive still pulse start at a fixed time, 0.275 us after the erase ends.
+     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; the decks with the controller as kit cells now set chgtol at or below 1 fC (notes ``simulated-logic`` and ``cell-flip-between-steps``). The release of rst_n is synchronised, and the current bench's host waits for busy. The current bench's logic run clocks its kit cells 5 ns before the macro run's edges, clear of the bench's reset release, which met its edge at 125 ns in the CI run of 63f3af2. powerup and adaptive still pulse start at a fixed time, 0.275 us after the erase ends.
      - current prints ``erase_us`` and ``ramp_lag_ns`` and fails when the two controllers are out of step; row ``ramp_current``.
    * - FL-4
      - checker reads whole words wrong at ff_hot and fs_hot, and powerup differs from the probed cells in 2 bits at fs_hot.
