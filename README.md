@@ -32,7 +32,7 @@ Schematic figures from the CI run of commit 63f3af2 on a clean clone (`.ci/run` 
 | uniqueness | at least 0.40, at most 0.60 | uniqueness | 0.523 at tt | 0.512 to 0.523 | met (2 runs), schematic |
 | adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.19 at tt sample 2 | 85.19 to 94.44 | met (2 runs), schematic |
 | adaptive_readout | at most 0 | adaptive | 0 at tt | 0 to 0 | met (2 runs), schematic |
-| ramp_current | at most 250 uA | current | no value in the CI run of 63f3af2: its kit-cell controller left reset one clock early, fixed since (see above); analog share 123.9 | - | pending the next CI run |
+| ramp_current | at most 250 uA | current | 139.63 at tt (CI run of be8ac66: analog 123.93, logic 15.97, kit-cell controller 16 ns ahead of the co-simulated one) | - | met (1 run), schematic |
 | sleep_current | at most 2 uA | sleep | 0.4215 at ff_hot | - | met (1 run), schematic |
 | adaptive_cold, adaptive_hot, model_agreement | | model, agreement | - | - | not built yet |
 | adaptive_cold_gain, adaptive_hot_gain | stretch | model | - | - | not built yet (stretch rows gate nothing) |
@@ -85,7 +85,7 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 ## Simulation cost
 
-Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 63f3af2, the first with bypass off in the macro decks, from its deck's writing to its log's last line, with six runs in parallel on 8 cores and nothing else running, so they stand close to CPU time but somewhat above it. That CI run took 104.5 min of wall time, and its runs sum to about 513 CPU-min, against the plan's budget of 60 min (aim 30) and the architecture's 200 CPU-min and 20 min a run: not met, and the work of the next issue.
+Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 63f3af2, the first with bypass off in the macro decks, from its deck's writing to its log's last line, with six runs in parallel on 8 cores and nothing else running, so they stand close to CPU time but somewhat above it. That CI run took 104.5 min of wall time, and its runs sum to about 513 CPU-min, against the plan's budget of 60 min (aim 30) and the architecture's 200 CPU-min and 20 min a run: not met, and the work of the next issue. The CI run of be8ac66 (the current bench's clock fix on top) ended SIGNOFF OPEN after 127.9 min, over the CI's 120-min limit: every run was slower there than in the run of 63f3af2 (adaptive 16.3 to 17.5 min against 9.8 to 10.1, ramp10 1.3 against 0.8, remanence 41.8 to 42.3 against 30.9 to 31.8), with the same decks apart from the current bench, so the machine's speed moved by about half between the two runs.
 
 | Bench | Runs | Simulated | Minutes a run at tt | Least to most, all runs | Sum of minutes |
 |---|---|---|---|---|---|
@@ -99,9 +99,9 @@ Design review DR-7 asked for the cost of the whole-macro runs to be measured. Th
 | powerup | 10 | 38 us | 6.8 to 7.3 | 6.5 to 12.3 (sf_cold) | 80 |
 | uniqueness | 2 | 27 us, two regulated arrays | 1.6 | 1.6 | 3 |
 | adaptive | 2 | 150 us | 9.8 to 10.1 | 9.8 to 10.1 | 20 |
-| current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 2.3 + 79.7 | - | 82 |
+| current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 1.7 + 98.7 (CI run of be8ac66, the right sequence; 2.3 + 79.7 in that of 63f3af2, one clock ahead) | - | 100 |
 | sleep | 1 | 8 us, controller as kit cells | - | 19.4 | 19 |
 | remanence | 2 | 115 us | - | 30.9 to 31.8 | 63 |
 | fault swap_amp_inputs | 20 | pm again on the faulted copy | - | - | 16 |
 
-The current bench's logic run (the controller as kit cells at a 1 fC charge tolerance, bypass on) is the longest single run, 80 min, and the checkerboard at sf_cold the longest co-simulated one, 55 min. Against the CI run of dfe2ca2 (bypass on) the checker runs took two fifths more and the powerup runs a fifth more; the adaptive runs took less. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
+The current bench's logic run (the controller as kit cells at a 1 fC charge tolerance, bypass on) is the longest single run, 99 min in the CI run of be8ac66 (119302 time points; a development run through the same sequence took 72 min), close to its bench's 110-min limit, and the checkerboard at sf_cold the longest co-simulated one, 55 min. Against the CI run of dfe2ca2 (bypass on) the checker runs took two fifths more and the powerup runs a fifth more; the adaptive runs took less. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
