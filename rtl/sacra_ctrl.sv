@@ -172,11 +172,15 @@ module sacra_ctrl (
         ramp_arm <= 1'b0;
         ramp_run <= 1'b1;
       end
-      if (state == SETTLE && last) preload_en <= 1'b0;
-      // The wordlines rise half a clock into ERASE, from the regulated domain; the
-      // amplifier turns off one clock into ERASE, so vpuf falls under raised wordlines.
+      // The wordlines rise half a clock into ERASE, from the regulated domain. The
+      // amplifier and the pre-load turn off one clock into ERASE, so vpuf falls under
+      // raised wordlines. The pre-load stays on until then because releasing its 50 uA
+      // earlier kicks the domain above 1.56 V.
       if (next == ERASE) ramp_run <= 1'b0;
-      if (state == ERASE) amp_en <= 1'b0;
+      if (state == ERASE) begin
+        amp_en     <= 1'b0;
+        preload_en <= 1'b0;
+      end
       if (next == CLAMP) clamp <= 1'b1;
       if (next == OFF) bias_en <= 1'b0;
 
