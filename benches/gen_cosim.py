@@ -23,6 +23,8 @@ CTRL_OUTPUTS = (["bias_en", "amp_en", "clamp", "preload_en", "ramp_arm", "ramp_r
 HOST_INPUTS = ["clk", "busy", "dout_valid"]
 HOST_OUTPUTS = (["start", "hold", "mem_en", "mem_we"] + [f"mem_addr{i}" for i in range(6)]
                 + [f"mem_wdata{i}" for i in range(4)])
+# Beside the macro the host can also reset it (the remanence deck wires that up).
+HOST_OUTPUTS_RESET = HOST_OUTPUTS + ["reset"]
 
 # Each arrangement: SPICE subcircuit, its modules with a node prefix, and whether its
 # clock is an analog node. The binary build/cosim/NAME.vvp is compiled by the Makefile.
@@ -31,10 +33,10 @@ ARRANGEMENTS = {
              [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS)], False),
     "ctrl_host": ("sacra_ctrl_host_view",
                   [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
-                   ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS)], False),
+                   ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
     "ctrl_host_remanence": ("sacra_ctrl_host_view",
                             [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
-                             ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS)], False),
+                             ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
     # The host alone, beside the controller as kit cells, whose clock is analog.
     "host": ("sacra_host_view",
              [("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS)], True),

@@ -12,7 +12,7 @@ xlogic clk rst_n start temp_code0 temp_code1 temp_code2 temp_code3 temp_code4 te
 + ctl_col3 ctl_pre_n ctl_sae ctl_bl_hold ctl_we ctl_wdata0 ctl_wdata1 ctl_wdata2 ctl_wdata3 dout0
 + dout1 dout2 dout3 dout_valid busy ramp_sel0 ramp_sel1 host_start host_hold host_mem_en host_mem_we
 + host_mem_addr0 host_mem_addr1 host_mem_addr2 host_mem_addr3 host_mem_addr4 host_mem_addr5
-+ host_mem_wdata0 host_mem_wdata1 host_mem_wdata2 host_mem_wdata3 vccd 0
++ host_mem_wdata0 host_mem_wdata1 host_mem_wdata2 host_mem_wdata3 host_reset vccd 0
 + sacra_ctrl_host_view
 .include host_pins.inc
 

@@ -15,7 +15,7 @@
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
 .param t_start=3.525u hold_level=1
 
-.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf) v(ctl_wl_n0)
 * The step limit stays under the co-simulation output delay. The event-driven parts
 * would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
 * as in the analog-only benches.
@@ -26,6 +26,12 @@
 set wr_singlescale
 set wr_vecnames
 run
+
+* DOMAIN FROM THE FIRST ACCESS
+* The first access reads row 0. The domain stays in HOLD to the end of the run.
+meas tran first_access when v(ctl_wl_n0)=0.85 fall=1
+meas tran domain_peak_v max v(vpuf) from=$&first_access
+
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 linearize
 wrdata cells.txt all

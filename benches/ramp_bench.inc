@@ -67,7 +67,12 @@ meas tran settle_pp pp v(vpuf) from=$&settle_from to=$&settle_to
 meas tran gate_settle find v(xreg.gate) at=$&settle_to
 let ripple_mv = settle_pp*1e3
 let gate_v = gate_settle
-print vpuf_bias_mv vpuf_bias_peak_mv pedestal_mv delay150_us lag10_us lag90_us lag_change_us done_edges ripple_mv gate_v ramp_supply_ua off_current_ua
+
+* PEAK AFTER RAMP_DONE
+* The overshoot at the end of the ramp falls inside SETTLE, before the first access.
+meas tran end_peak max v(vpuf) from=$&done_time
+let end_peak_v = end_peak
+print vpuf_bias_mv vpuf_bias_peak_mv pedestal_mv delay150_us lag10_us lag90_us lag_change_us done_edges ripple_mv gate_v end_peak_v ramp_supply_ua off_current_ua
 
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-* SACRA remanence: write a pattern, power down, power up at once, then the same with the inverse
+* SACRA remanence: write a pattern, power down, power up at once, then the inverse, reset in HOLD, power up
 .include ../spice/sacra_macro.sp
 .include ../spice/sacra_analog.sp
 .include ../spice/sacra_regulator.sp
@@ -8,6 +8,11 @@
 .include clock_logic.inc
 .include macro_pins.inc
 .include macro_host.inc
+
+* The host resets the macro in HOLD through an open drain on rst_n, against the 1k of the
+* power-on reset source.
+sreset rst_n 0 host_reset 0 reset_drain
+.model reset_drain sw vt={vdd/2} vh=0 ron=10 roff=1g
 
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
 

@@ -4,14 +4,15 @@
 module sacra_host (
   input  logic clk, busy, dout_valid,
   output logic start, hold, mem_en, mem_we,
+  output logic reset,                             // drives rst_n low through an open drain
   output logic [5:0] mem_addr,
   output logic [3:0] mem_wdata
 );
 
   // Checkerboard: power up, write the pattern, read it, write the inverse, read it.
   // Remanence: power up, write the pattern, power down, power up, write the inverse,
-  // power down, power up.
-  typedef enum logic [2:0] {WAIT_OFF, START, READOUT, WRITE, READ, RELEASE, IDLE} step_t;
+  // reset in HOLD, power up.
+  typedef enum logic [2:0] {WAIT_OFF, START, READOUT, WRITE, READ, RELEASE, RESET, IDLE} step_t;
 
   step_t step;
   logic [6:0] count;
@@ -25,7 +26,7 @@ module sacra_host (
 
   initial begin
     step = WAIT_OFF;
-    {start, hold, mem_en, mem_we, mem_addr, mem_wdata} = '0;
+    {start, hold, mem_en, mem_we, reset, mem_addr, mem_wdata} = '0;
     {count, pass, powerups, seen_busy} = '0;
   end
 
@@ -71,7 +72,8 @@ module sacra_host (
         if (count == 7'd63) begin
           count <= '0;
 `ifdef REMANENCE
-          step <= RELEASE;
+          if (pass == 2'd1) step <= RESET;
+          else step <= RELEASE;
 `else
           step <= READ;
 `endif
@@ -94,6 +96,15 @@ module sacra_host (
         seen_busy <= 1'b1;
         count     <= '0;
         step      <= WAIT_OFF;
+      end
+      RESET: begin
+        reset <= count < 7'd4;
+        count <= count + 1;
+        if (count == 7'd4) begin
+          seen_busy <= 1'b1;
+          count     <= '0;
+          step      <= WAIT_OFF;
+        end
       end
       default: ;
     endcase

@@ -42,7 +42,7 @@ module sacra_ctrl (
   logic done_sync, last;
   logic gclk;
 
-  logic access, write, sensed;
+  logic access, write, sensed, erase;
   logic [3:0] row_high, row_low;                  // predecoded row, falling edge
   logic wl_rise, wl_fall, write_low;
 
@@ -132,7 +132,14 @@ module sacra_ctrl (
   assign issue      = (state == SETTLE && last) || (state == READ && !last) || port_issue;
   assign count_next = port_issue ? {2'd0, mem_wdata, mem_addr} : last ? 12'd0 : count + 12'd1;
 
+  assign erase = state == ERASE || state == RESET;
+
   // RISING EDGE
+  // A reset may come while the domain is up, for example in HOLD after the host has
+  // written the array. It raises every wordline and turns the amplifier off at once, and
+  // leaves the clamp to CLAMP, so vpuf falls under raised wordlines as in POWER_DOWN. A
+  // clamp at the reset would empty the domain before the wordlines rise, and the cells
+  // would keep their charge.
   always_ff @(posedge gclk or negedge reset_n) begin
     if (!reset_n) begin
       state      <= RESET;
@@ -141,7 +148,7 @@ module sacra_ctrl (
       busy       <= 1'b1;
       bias_en    <= 1'b0;
       amp_en     <= 1'b0;
-      clamp      <= 1'b1;
+      clamp      <= 1'b0;
       preload_en <= 1'b0;
       ramp_arm   <= 1'b0;
       ramp_run   <= 1'b0;
@@ -151,7 +158,7 @@ module sacra_ctrl (
       write      <= 1'b0;
       sensed     <= 1'b0;
       col        <= 4'd0;
-      wl_rise    <= 1'b0;
+      wl_rise    <= 1'b1;
     end else begin
       state     <= next;
       count     <= count_next;
@@ -190,21 +197,17 @@ module sacra_ctrl (
       sensed <= access && !write;
       col    <= issue ? 4'b0001 << count_next[1:0] : 4'b0000;
 
-      // wordline enable off, or kept on through ERASE
-      wl_rise <= wl_fall ^ (state == ERASE && next == ERASE);
+      // wordline enable off, or kept on through RESET and ERASE
+      wl_rise <= wl_fall ^ (erase && next == ERASE);
     end
   end
 
   // FALLING EDGE
-  logic erase;
-
-  assign erase = state == ERASE;
-
   always_ff @(negedge gclk or negedge reset_n) begin
     if (!reset_n) begin
       wl_fall    <= 1'b0;
-      row_high   <= 4'd0;
-      row_low    <= 4'd0;
+      row_high   <= 4'b1111;
+      row_low    <= 4'b1111;
       write_low  <= 1'b0;
       wdata      <= 4'd0;
       dout       <= 4'd0;
