@@ -4,15 +4,14 @@
 .include ../spice/sacra_regulator.sp
 .include ../spice/sacra_array.sp
 .include ../spice/sacra_column.sp
-.include ../build/cosim/ctrl.inc
+.include ../build/cosim/ctrl_host_readout.inc
 .include clock_logic.inc
-.include macro_bench.inc
-.include host_idle.inc
+.include macro_pins.inc
+.include macro_host.inc
 .include probe_cells.inc
 
 * -40 C against a cold threshold of -10 C picks the 90 us ramp.
 .param temp_code=-40 t_cold=-10 t_hot=60 ramp_mode=0
-.param t_start=3.525u hold_level=1
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf) v(ramp_sel0) v(ramp_sel1)
 * The step limit stays under the co-simulation output delay. The event-driven parts

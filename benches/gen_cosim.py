@@ -29,11 +29,12 @@ HOST_OUTPUTS_RESET = HOST_OUTPUTS + ["reset"]
 # Each arrangement: SPICE subcircuit, its modules with a node prefix, and whether its
 # clock is an analog node. The binary build/cosim/NAME.vvp is compiled by the Makefile.
 ARRANGEMENTS = {
-    "ctrl": ("sacra_ctrl_view",
-             [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS)], False),
     "ctrl_host": ("sacra_ctrl_host_view",
                   [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
                    ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
+    "ctrl_host_readout": ("sacra_ctrl_host_view",
+                          [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
+                           ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
     "ctrl_host_remanence": ("sacra_ctrl_host_view",
                             [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
                              ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),

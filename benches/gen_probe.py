@@ -1,4 +1,4 @@
-"""Writes the .save cards for every cell's q node: probe_cells.inc for the macro in xmacro,
+"""Writes the .save cards for every cell's q node: probe_cells.inc for the core in xcore,
 and probe_pair.inc for the two arrays xarr_a and xarr_b of the uniqueness bench."""
 
 from pathlib import Path
@@ -13,5 +13,5 @@ def saves(prefixes):
     return "\n".join(lines) + "\n"
 
 
-(HERE / "probe_cells.inc").write_text(saves(["xmacro.xcore.xanalog.xarr"]))
+(HERE / "probe_cells.inc").write_text(saves(["xcore.xanalog.xarr"]))
 (HERE / "probe_pair.inc").write_text(saves(["xarr_a", "xarr_b"]))

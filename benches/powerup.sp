@@ -5,15 +5,14 @@
 .include ../spice/sacra_regulator.sp
 .include ../spice/sacra_array.sp
 .include ../spice/sacra_column.sp
-.include ../build/cosim/ctrl.inc
+.include ../build/cosim/ctrl_host_readout.inc
 .include clock_logic.inc
-.include macro_bench.inc
-.include host_idle.inc
+.include macro_pins.inc
+.include macro_host.inc
 .include probe_cells.inc
 
-* Forced 10 us ramp, and hold so the domain stays up after the readout.
+* Forced 10 us ramp. The host keeps hold high, so the domain stays up after the readout.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
-.param t_start=3.525u hold_level=1
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf) v(ctl_wl_n0)
 * The step limit stays under the co-simulation output delay. The event-driven parts

@@ -11,7 +11,7 @@ module sacra_host (
 
   // Checkerboard: power up, write the pattern, read it, write the inverse, read it.
   // Remanence: power up, write the pattern, power down, power up, write the inverse,
-  // reset in HOLD, power up.
+  // reset in HOLD, power up. Readout: power up and stay in HOLD.
   typedef enum logic [2:0] {WAIT_OFF, START, READOUT, WRITE, READ, RELEASE, RESET, IDLE} step_t;
 
   step_t step;
@@ -58,6 +58,8 @@ module sacra_host (
 `ifdef REMANENCE
             if (powerups == 2'd3) step <= IDLE;
             else step <= WRITE;
+`elsif READOUT
+            step <= IDLE;
 `else
             step <= WRITE;
 `endif
