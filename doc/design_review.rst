@@ -85,8 +85,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-1
      - The pre-load sink turns off in one step at the end of SETTLE and the domain rises to 1.75 V at tt and 1.82 V at ff_hot just as the reads begin.
      - serious
-     - Keep the sink on until ERASE. Not built yet.
-     - Own row ``domain_peak`` on powerup, not built yet; ``preload_release`` and ``domain_peak`` stand in ``signoff/pending``.
+     - The sink stays on until ERASE and turns off with the amplifier, one clock into ERASE (note ``preload-release``).
+     - Own row ``domain_peak`` on powerup at every corner on both samples (highest vpuf from the first access to the end of the run, in HOLD).
    * - FL-2
      - The sign-off took 94 min on 8 cores and over 400 CPU-min, more than a 2-core CI machine can finish in 120 min.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-3
      - The current bench pulsed start at a fixed time, and its kit-cell controller erased twice after one reset, so the start was lost and ``ramp_current`` had no value.
      - serious
-     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; the decks with the controller as kit cells now set chgtol at or below 1 fC (notes ``simulated-logic`` and ``cell-flip-between-steps``). The release of rst_n is synchronised, and the current bench's host waits for busy. The current bench's logic run clocks its kit cells 5 ns before the macro run's edges, clear of the bench's reset release, which met its edge at 125 ns in the CI run of 63f3af2. powerup and adaptive still pulse start at a fixed time, 0.275 us after the erase ends.
-     - current prints ``erase_us`` and ``ramp_lag_ns`` and fails when the two controllers are out of step; row ``ramp_current``.
+     - The double erase came from ngspice's default charge tolerance, far above the charge on the kit cells' inner nodes, and not from the logic; the decks with the controller as kit cells now set chgtol at or below 1 fC (notes ``simulated-logic`` and ``cell-flip-between-steps``). The release of rst_n is synchronised, and the current bench's host waits for busy. The current bench's logic run clocks its kit cells 5 ns before the macro run's edges, clear of the bench's reset release, which met its edge at 125 ns in the CI run of 63f3af2. Every bench that pulses start now does it from a host that waits for busy to fall: powerup and adaptive run the host in the controller's Icarus process, as checker and remanence do.
+     - current prints ``erase_us`` and ``ramp_lag_ns`` and fails when the two controllers are out of step; row ``ramp_current``. sleep prints the gate-level erase length after reset (``erase_us``).
    * - FL-4
      - checker reads whole words wrong at ff_hot and fs_hot, and powerup differs from the probed cells in 2 bits at fs_hot.
      - serious
@@ -115,8 +115,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-7
      - A reset while the domain is up clamps vpuf at once, so the erase that follows raises wordlines with no supply and the cells keep what the host wrote.
      - serious
-     - Erase after a reset in the POWER_DOWN order, with the clamp left to CLAMP. Not built yet.
-     - The remanence bench with a reset in HOLD, not built yet; listed as ``reset_erase_order``.
+     - The reset raises every wordline and turns the amplifier and pre-load off at its first instant, and leaves the clamp to CLAMP, so vpuf falls under raised wordlines; every output has a reset value (note ``reset-erase-order``).
+     - The remanence bench's second power-down is a reset in HOLD from its host, so ``remanence_fhd`` and ``remanence_pair`` cover it.
    * - FL-8
      - The gate-level current sequence needs about 74 min, and the cost budget was set top-down.
      - serious
@@ -135,5 +135,5 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-11
      - The overshoot after ramp_done alone may take the domain above 1.56 V.
      - moderate
-     - The window of ``domain_peak`` starts at the first access; ramp10 prints the peak after ramp_done on its own. Not built yet.
+     - The window of ``domain_peak`` starts at the first access; ramp10 prints the peak after ramp_done on its own (``end_peak_v``).
      - As FL-1.
