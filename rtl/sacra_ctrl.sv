@@ -136,20 +136,22 @@ module sacra_ctrl (
 
   // RISING EDGE
   // A reset may come while the domain is up, for example in HOLD after the host has
-  // written the array. It raises every wordline and turns the amplifier off at once, and
-  // leaves the clamp to CLAMP, so vpuf falls under raised wordlines as in POWER_DOWN. A
-  // clamp at the reset would empty the domain before the wordlines rise, and the cells
-  // would keep their charge.
+  // written the array. It raises every wordline at once and keeps the regulator on until
+  // one clock into ERASE, with the clamp left to CLAMP, so the cells are drawn to the
+  // grounded bitlines from a held domain as in POWER_DOWN. With the regulator off at the
+  // reset, the raised rows empty the domain within nanoseconds and most cells keep their
+  // data. From OFF the regulator follows the discharged ramp capacitor, so the domain
+  // stays near 0 V.
   always_ff @(posedge gclk or negedge reset_n) begin
     if (!reset_n) begin
       state      <= RESET;
       count      <= 12'd0;
       done_sync  <= 1'b0;
       busy       <= 1'b1;
-      bias_en    <= 1'b0;
-      amp_en     <= 1'b0;
+      bias_en    <= 1'b1;
+      amp_en     <= 1'b1;
       clamp      <= 1'b0;
-      preload_en <= 1'b0;
+      preload_en <= 1'b1;
       ramp_arm   <= 1'b0;
       ramp_run   <= 1'b0;
       bl_hold    <= 1'b1;
