@@ -6,11 +6,15 @@ A reset cleared nothing when it came while the domain was up. The controller's a
 
 The reset now erases in the POWER_DOWN order (`rtl/sacra_ctrl.sv`).
 
-- At its first instant the reset raises all 16 wordlines (row predecode and wordline enable have reset values that select every row), holds the bitlines at 0 V, and turns the amplifier and the pre-load off. The wordline buffers switch within a few nanoseconds, while vpuf takes tens of nanoseconds to fall, so the wordlines rise from the domain as it was and vpuf falls under them.
+- At its first instant the reset raises all 16 wordlines (row predecode and wordline enable have reset values that select every row) and holds the bitlines at 0 V, while bias, amplifier and pre-load stay on. The amplifier and pre-load turn off one clock into ERASE, as in POWER_DOWN, so the cells are drawn to the grounded bitlines from a held domain and vpuf then falls under raised wordlines.
 - The clamp is released by the reset and set again only in CLAMP, after the 40 clocks of ERASE.
 - RESET counts as an erase state for the wordline enable, so the wordlines stay up from the reset through ERASE.
-- Every output has a reset value, so none is unknown from the reset's first instant. The release of rst_n stays synchronised to the clock.
+- Every output has a constant reset value, so none is unknown from the reset's first instant. The release of rst_n stays synchronised to the clock.
 
-A reset in OFF releases the clamp for the length of the erase, with the pass gate held at vdda, and the domain stays near 0 V.
+A reset in OFF, the power-on reset among them, turns the regulator on with the ramp capacitor discharged and the clamp released, so the domain is regulated near 0 V until the amplifier turns off in ERASE.
+
+## First attempt
+
+The first version turned the amplifier and pre-load off at the reset's first instant, together with the rise of the wordlines. With all rows raised and the bitlines at 0 V the array empties the few picofarads of vpuf within nanoseconds, so most cells kept their data through that erase. In a development run of remanence at ss_cold (commit 2ee1187, schematic) two of the four readouts lay under 0.4 from their written pattern (the lowest 0.27, the highest of the four 0.50) and the two readouts of each run differed in 64 and 65 bits, against 10 and 19 bits when both power-downs released hold (CI run of 63f3af2).
 
 The remanence bench's second power-down is now a reset in HOLD from its host, which pulls rst_n low through an open drain for four clocks and then waits for busy to fall before it starts again. Rows remanence_fhd and remanence_pair read that readout, so they cover the reset with no extra run.
