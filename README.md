@@ -76,12 +76,13 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bit cell, precharge, wordline driver, column mux, sense amplifier, write driver, ramp generator, error amplifier, output stage |
-| `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, analog top, macro top |
+| `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, its links and wire loads, analog top, macro top |
+| `layout/` | the Magic script that draws the regulator core (`make layout`) |
 | `rtl/sacra_ctrl.sv` | controller |
 | `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host and the current bench's two runs (`current.py`) |
 | `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current |
 | `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the datasheet plot (`make plots`) |
-| `doc/` | design review table, design notes, the record of long runs and the ramp plot |
+| `doc/` | design review table, design notes, the record of long runs, the ramp plot and the regulator layout picture |
 
 ## Simulation cost
 
