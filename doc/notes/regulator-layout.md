@@ -33,6 +33,33 @@ Every device keeps its schematic size. Where the drawing needed a different spli
 
 The finger split moved the phase margin by 0.3 deg at sf_cold, 0.75 V, 100 uA (51.25 against 51.54 deg, development runs of pm on the schematic with CC at 26 um). The zero resistor's four units carry three more contact ends than one unit would.
 
+## Phase margin
+
+loop_phase_margin (the lower of the pre-load on and off) on commit 6c456a3, with CC at 1.8 pF: the extracted core from the sign-off run of `signoff/sacra_regulator.toml`, and the schematic from `signoff sim signoff/sacra_regulator.toml pm --schematic`. The specification asks for 45 deg; the core loses 0.4 to 9.0 deg in extraction and keeps at least 56.9.
+
+| Corner | vpuf | iload | Schematic (deg) | Extracted (deg) |
+|---|---|---|---|---|
+| tt | 0.75 V | 0 | 67.48 | 62.65 |
+| tt | 1.5 V | 0 | 72.96 | 68.19 |
+| tt | 0.75 V | 100 uA | 67.59 | 62.86 |
+| tt | 1.5 V | 100 uA | 79.97 | 75.20 |
+| ss_cold | 0.75 V | 0 | 71.13 | 64.95 |
+| ss_cold | 1.5 V | 0 | 79.19 | 74.90 |
+| ss_cold | 0.75 V | 100 uA | 65.71 | 60.52 |
+| ss_cold | 1.5 V | 100 uA | 92.58 | 87.63 |
+| ff_hot | 0.75 V | 0 | 65.51 | 60.94 |
+| ff_hot | 1.5 V | 0 | 68.98 | 64.61 |
+| ff_hot | 0.75 V | 100 uA | 65.06 | 60.64 |
+| ff_hot | 1.5 V | 100 uA | 72.81 | 68.57 |
+| sf_cold | 0.75 V | 0 | 68.05 | 59.06 |
+| sf_cold | 1.5 V | 0 | 75.97 | 68.94 |
+| sf_cold | 0.75 V | 100 uA | 62.72 | 56.94 |
+| sf_cold | 1.5 V | 100 uA | 88.92 | 81.24 |
+| fs_hot | 0.75 V | 0 | 68.54 | 64.06 |
+| fs_hot | 1.5 V | 0 | 80.69 | 79.04 |
+| fs_hot | 0.75 V | 100 uA | 68.81 | 64.94 |
+| fs_hot | 1.5 V | 100 uA | 89.34 | 88.97 |
+
 ## Links and wire loads
 
 The cell's schematic (`spice/sacra_regulator.sp`) holds the two leaves only. `spice/sacra_regulator_wires.inc` defines `sacra_regulator_wired`, which every deck instantiates: the core, the zero-volt source `vloop` from amp_out to gate where pm breaks the loop, the 60 fF gate link and the 250 fF vpuf route to the array. The 20 fF estimate on vfb was dropped, since vfb now lies inside the drawn cell; with the divider's 6.8 kOhm its pole was above 1 GHz.
