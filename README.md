@@ -103,6 +103,6 @@ Design review DR-7 asked for the cost of the whole-macro runs to be measured. Th
 | current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 1.7 + 98.7 (CI run of be8ac66, the right sequence; 2.3 + 79.7 in that of 63f3af2, one clock ahead) | - | 100 |
 | sleep | 1 | 8 us, controller as kit cells | - | 19.4 | 19 |
 | remanence | 2 | 115 us | - | 30.9 to 31.8 | 63 |
-| fault swap_amp_inputs | 20 | pm again on the faulted copy | - | - | 16 |
+| fault crossed_pair_gates | 20 | pm again on the faulted copy (before the core was drawn, the same runs for swap_amp_inputs) | - | - | 16 |
 
 The current bench's logic run (the controller as kit cells at a 1 fC charge tolerance, bypass on) is the longest single run, 99 min in the CI run of be8ac66 (119302 time points; a development run through the same sequence took 72 min), close to its bench's 110-min limit, and the checkerboard at sf_cold the longest co-simulated one, 55 min. Against the CI run of dfe2ca2 (bypass on) the checker runs took two fifths more and the powerup runs a fifth more; the adaptive runs took less. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
