@@ -105,8 +105,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-5
      - The extracted core may lose the 6 degrees of margin that the schematic has at sf_cold.
      - moderate
-     - Gate net drawn short and the Miller capacitor's bottom plate on comp_mid. Extraction still took the margin to 44.7 deg at sf_cold, so the Miller capacitor grew to 1.8 pF (notes ``regulator-layout`` and ``extracted-phase-margin``).
-     - ``loop_phase_margin`` on the extracted core, in ``signoff/sacra_regulator.toml`` and in the whole-macro configuration.
+     - Draw the gate net short and the Miller capacitor's bottom plate on the amplifier side. Not drawn yet.
+     - ``loop_phase_margin`` on the extracted core, listed as ``regulator_layout``.
    * - FL-6
      - The review table said that the cases were worked by hand.
      - minor
@@ -125,8 +125,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-9
      - Once drawn, the core would silence the swapped-input fault, break the gain bench and fail LVS with its probe inside.
      - serious
-     - Devices-only cell with ``amp_out`` and ``gate`` pins; probe, join and outside loads in ``sacra_regulator_wired``, which every deck uses. The layout fault ``crossed_pair_gates`` crosses the pair's gate lines, and ``swap_amp_inputs`` now patches the LVS schematic. The gain bench drives the drawn cell, with vpuf from a source.
-     - LVS and both faults in ``signoff/sacra_regulator.toml``; ``crossed_pair_gates`` against ``loop_phase_margin`` and ``amp_gain`` in the whole-macro configuration.
+     - Devices-only cell with ``amp_out`` and ``gate`` pins, loads and probe in one include. Not drawn yet.
+     - ``regulator_layout`` in ``signoff/pending``.
    * - FL-10
      - A slow pre-load release cannot be built, since the sink runs in weak inversion from a shared gate node.
      - serious

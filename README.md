@@ -76,13 +76,12 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bit cell, precharge, wordline driver, column mux, sense amplifier, write driver, ramp generator, error amplifier, output stage |
-| `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, its links and wire loads, analog top, macro top |
-| `layout/` | the Magic script that draws the regulator core (`make layout`) |
+| `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, analog top, macro top |
 | `rtl/sacra_ctrl.sv` | controller |
 | `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host and the current bench's two runs (`current.py`) |
 | `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current |
 | `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the datasheet plot (`make plots`) |
-| `doc/` | design review table, design notes, the record of long runs, the ramp plot and the regulator layout picture |
+| `doc/` | design review table, design notes, the record of long runs and the ramp plot |
 
 ## Simulation cost
 
@@ -103,6 +102,6 @@ Design review DR-7 asked for the cost of the whole-macro runs to be measured. Th
 | current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 1.7 + 98.7 (CI run of be8ac66, the right sequence; 2.3 + 79.7 in that of 63f3af2, one clock ahead) | - | 100 |
 | sleep | 1 | 8 us, controller as kit cells | - | 19.4 | 19 |
 | remanence | 2 | 115 us | - | 30.9 to 31.8 | 63 |
-| fault crossed_pair_gates | 20 | pm again on the faulted copy (before the core was drawn, the same runs for swap_amp_inputs) | - | - | 16 |
+| fault swap_amp_inputs | 20 | pm again on the faulted copy | - | - | 16 |
 
 The current bench's logic run (the controller as kit cells at a 1 fC charge tolerance, bypass on) is the longest single run, 99 min in the CI run of be8ac66 (119302 time points; a development run through the same sequence took 72 min), close to its bench's 110-min limit, and the checkerboard at sf_cold the longest co-simulated one, 55 min. Against the CI run of dfe2ca2 (bypass on) the checker runs took two fifths more and the powerup runs a fifth more; the adaptive runs took less. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
