@@ -31,5 +31,6 @@ wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 wrdata vpuf.txt v(vpuf)
 linearize
 wrdata cells.txt all
+rusage all
 .endc
 .end

@@ -24,5 +24,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+rusage all
 .endc
 .end

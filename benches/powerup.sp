@@ -29,5 +29,6 @@ run
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 linearize
 wrdata cells.txt all
+rusage all
 .endc
 .end

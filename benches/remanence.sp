@@ -25,5 +25,6 @@ run
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 * The domain held up after the last readout: an analog figure that the mismatch moves.
 meas tran vpuf_v find v(vpuf) at=114u
+rusage all
 .endc
 .end

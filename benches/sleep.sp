@@ -26,4 +26,9 @@
 .meas tran vdda_ua avg par('-i(vdda)*1e6') from=6u to=8u
 .meas tran vccd_ua avg par('-i(vccd)*1e6') from=6u to=8u
 .meas tran supply_ua param='vdda_ua+vccd_ua'
+
+.control
+run
+rusage all
+.endc
 .end
