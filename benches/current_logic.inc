@@ -65,10 +65,12 @@ rsa_out3 sa_out3 0 1k
 * this deck are the kit cells' inner nodes (a few fC); at ngspice's default charge tolerance
 * (10 fC) the flops took wrong states, so it sits at 1 fC, below them. At 0.1 fC this run took
 * 128 min and gave the same sequence and a logic share 0.04 uA lower (simulation-cost note).
-* The truncation tolerance stays at 1, as the event-driven host sets it: at 7 the flops took
-* wrong states in development runs. Bypass is on here, unlike the sign-off's options: this deck holds no bit cell,
-* and the run that gave the right sequence (simulation-cost note) had it on.
-.option chgtol=1e-15 bypass=1
+* The event-driven host would cut the truncation tolerance to 1; it stays at ngspice's default
+* of 7, as in the macro decks and the sleep bench. The runs at 7 that went wrong had their clock
+* edge on the reset release; with the edge clear of it the sequence and the logic share hold
+* (simulation-cost note) at a third of the time points. Bypass is on here, unlike the sign-off's
+* options: this deck holds no bit cell.
+.option chgtol=1e-15 bypass=1 xtrtol=7
 .tran 1n {t_stop} 0 10n
 
 .control
