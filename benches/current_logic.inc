@@ -66,10 +66,10 @@ rsa_out3 sa_out3 0 1k
 * (10 fC) the flops took wrong states, so it sits at 1 fC, below them. At 0.1 fC this run took
 * 128 min and gave the same sequence and a logic share 0.04 uA lower (simulation-cost note).
 * The event-driven host would cut the truncation tolerance to 1; it stays at ngspice's default
-* of 7, as in the macro decks and the sleep bench. The runs at 7 that went wrong had their clock
-* edge on the reset release; with the edge clear of it the sequence and the logic share hold
-* (simulation-cost note) at a third of the time points. Bypass is on here, unlike the sign-off's
-* options: this deck holds no bit cell.
+* of 7, as in the macro decks and the sleep bench. The trapezoid-clock run at 7 that went one
+* clock ahead had its edge on the reset release; with the edge clear of it, 7 keeps the sequence
+* and the logic share at a third of the time points (simulation-cost note). Bypass is on here,
+* unlike the sign-off's options: this deck holds no bit cell.
 .option chgtol=1e-15 bypass=1 xtrtol=7
 .tran 1n {t_stop} 0 10n
 
