@@ -2,7 +2,7 @@
 
 The whole-macro benches were the longest part of CI from the start.
 
-- Setting up one whole-macro run takes about 3 CPU-min and 2.6 GB before the first time point, and the array alone takes 52 s and 1.7 GB. With two macros or the controller as kit cells a run holds about 4 GB.
+- Setting up one whole-macro run was first put at about 3 CPU-min and 2.6 GB before the first time point, and the array alone at 52 s and 1.7 GB. Measured later on the decks of the CI run of be8ac66, the set-up of a whole-macro run takes 9 s and 2.06 GB (section Set-up below). With two macros or the controller as kit cells a run holds about 4 GB.
 - An analog 1 ns-edge clock costs about 25 time points a cycle even where nothing else moves.
 - In access phases the macro needs about 38 time points and 73 ms of CPU per 50 ns cycle.
 
@@ -86,3 +86,100 @@ Commit 63f3af2 took bypass out of the sign-off's `[spice]` options (note: A bit 
 | current, logic run (1 fC, bypass on) | 79.7 | over 90 (0.1 fC, time-out) |
 
 Bypass off costs the macro benches about a fifth to two fifths more. The budget (200 CPU-min, 20 min a run) is further away than before; the where-the-time-goes tables of the next issue start from these runs.
+
+## Where the time goes (decks of the CI run of be8ac66)
+
+We reran copies of the CI run's decks by hand at tt, schematic, with `rusage all` at phase boundaries (`stop when time > t`, then `resume`). The machine was shared with seven to eleven other ngspice runs, so CPU times carry up to a third of noise from memory contention: the same readout phase of the powerup deck took 212 s in one run and 342 s in another with the same iteration counts. Time points and iterations do not move with the load.
+
+### Set-up
+
+The set-up of a whole-macro run is not where the time goes. The powerup deck at tt, stopped 1 ns into the transient, took 9.1 s of wall time (7.7 s user, 1.4 s system) and 2.06 GB: 5.9 s of subcircuit and parameter expansion, 2.4 s of parsing and 2.6 s for the operating point and the start of Icarus. That is 2% of a powerup run; the 3 CPU-min of the architecture's budget table was not reproduced on this machine.
+
+The kit's FET subcircuits carry all their size bins (48 for nfet_01v8) and their model cards inside the subcircuit, so every instance gets its own copies. ngspice's hsa mode, which the sign-off's start-up file sets, already keeps only the bin an instance uses. Decks of 400 nfet_01v8 instances at one size, operating point only:
+
+| Form | CPU | Memory | Deck lines after expansion |
+|---|---|---|---|
+| kit subcircuit, hsa off | 2.04 s | 407 MB | 90089 |
+| kit subcircuit, hsa on (the sign-off's setting) | 0.84 s | 321 MB | 71289 |
+| copy of the subcircuit holding only the one bin used | 0.46 s | 35 MB | 14945 |
+
+So the 770 KB an instance is not the instantiated model but what the expansion keeps of the 47 bins it drops. A lean copy of a device subcircuit, with the kit's text for the bins in use and nothing else, is picked the same way by ngspice and gives the same output to the last digit. It also steps faster, since the solver's data no longer sit among 2 GB of dropped cards:
+
+| Deck (tt) | Kit subcircuits | Lean copies | Output |
+|---|---|---|---|
+| checker, to 34.5 us | 309 s, 2.06 GB | 255 s, 0.73 GB | readout file identical |
+| vfinal, sample 1 | 37.7 s, 1.68 GB | 22.0 s, 0.60 GB | vpuf_v, gate_v identical |
+| current logic run, first 0.3 us | 22.7 s, 2.10 GB | 15.9 s, 0.37 GB | output file identical |
+
+The pairs ran back to back. The current bench's logic run now uses lean copies, which `benches/current.py` writes from the kit into its run folder. The macro decks take their device calls from the xschem netlists and their model files from the sign-off, so lean copies there need a renamed device library in the netlisting; that is open. Besides a sixth to two fifths of the CPU, it would let CI run eight macro runs at a time instead of six. On this machine the kernel's out-of-memory killer stopped three of our 2.1 GB logic runs in one afternoon.
+
+The vfinal run spends 27 of its 38 s on its operating point: 287 iterations at 91 ms each, against 5.4 ms for a transient iteration of the same circuit. Why the operating-point loads are so slow is open.
+
+### Time points by phase
+
+| Bench (tt) | Phase | Simulated | Accepted | Rejected | Iterations | CPU |
+|---|---|---|---|---|---|---|
+| checker | reset, erase, power-up and ramp | 0 to 31.2 us | 2947 | 32 | 9860 | 84 s |
+| checker | power-up readout, not judged | 31.2 to 34.5 us | 2830 | 991 | 27453 | 212 s |
+| checker | checkerboard writes | 34.5 to 37.8 us | 2944 | 1057 | 29397 | 233 s |
+| checker | reads | 37.8 to 41.0 us | 2841 | 981 | 27752 | 224 s |
+| checker | inverse writes | 41.0 to 44.5 us | 2990 | 1018 | 28307 | 282 s |
+| checker | reads | 44.5 to 47.8 us | 2826 | 975 | 27161 | 236 s |
+| checker | idle to the end | 47.8 to 51 us | 306 | 0 | 652 | 7 s |
+| checker | whole run | 51 us | 17684 | 5054 | 150582 | 1280 s |
+| powerup, sample 1 | reset, erase, power-up and ramp | 0 to 31.5 us | 2995 | 34 | 9848 | 90 s |
+| powerup, sample 1 | readout | 31.5 to 34.8 us | 2980 | 1035 | 32444 | 342 s |
+| powerup, sample 1 | idle to the end, writing the cell record | 34.8 to 38 us | 293 | 0 | 586 | 5 s |
+
+Both decks ran with errors 0 and the same readout as in CI. For the other long benches we counted the accepted time points that the CI run's own files hold:
+
+- adaptive (tt, 150 us, 16.3 to 17.5 min): about 13400 of its 16435 points lie outside the readout, one every 11 ns.
+- remanence (ss_cold, 115 us, 42 min): three power-up phases of 3095, 3065 and 3013 points and five access blocks (readout, pattern writes, readout, inverse writes, readout) of 2941 to 3108 points each, 24374 in all.
+- sleep (ff_hot, 8 us, 17.8 min): 13319 points, about 83 a clock, with the controller as kit cells, a 2 ns step limit and a 0.1 fC charge tolerance. Its rows read only 6 to 8 us, so the 2.75 us from the end of the erase to the window and the step limit are the places to look; neither was changed here, since the sleep bench's figures are being reworked.
+
+What this shows:
+
+- Outside the accesses the step sits at the 11 ns limit that keeps the co-simulation from stepping back (note: Co-simulation time reversal), about 91 points a microsecond at 3.3 iterations and 28 ms a point. The 31 us power-up costs about 1.5 min.
+- One access clock costs about 44 accepted and 15 rejected points, 430 iterations and 3.4 s, the same for a write and a read. The points gather after the two sets of controller output edges, 12 ns after each clock edge, and the access phases need 9.7 iterations for each accepted point against 3.3 in the power-up. A 64-word block costs about 3.7 min at tt, so checker's five blocks are 93% of its time, and remanence's five blocks most of its time.
+- checker therefore costs about three times powerup per simulated microsecond, and a powerup run costs the same with or without mismatch: both are set by the count of access clocks.
+- Time points land exactly on the start of the output bridges' 1 ns ramps (258 of 266 clocks) but almost never on their end (6 of 266), so the end of each ramp falls inside a step. With 10 ps ramps the readout phase had 23 % fewer rejected steps and 15 % fewer iterations (checker to 34.5 us, lean copies), but the same CPU (180 s against 179 s), so the ramps' corners are not the cause and the bridges were left as they were.
+
+## The current bench's logic run
+
+The logic run's time points fall on the clock, not on the sequence: about 3200 a microsecond throughout, 160 accepted in every 50 ns clock, of which about 60 within 0.6 ns after the rising clock edge and about 35 after the falling one, at steps of about 10 ps while the kit flops and the clock gate switch. So the count of clock edges times the truncation tolerance sets the cost. The runs at a truncation tolerance of 7 that went wrong (morning session table) had their clock edge at 25 ns into the period, on the release of rst_n; the trapezoid one ended its erase one clock early at 3.226 us, exactly as the run at 1 did with that clock in the CI run of 63f3af2. The sleep bench has run its kit-cell controller at 7 (no event-driven parts) through the right sequence all along.
+
+Logic runs of the CI run's deck (controller netlist of be8ac66), tt, trapezoid clock rising 20 ns into each period, 1 fC, bypass on, schematic:
+
+| Run | Time points (rejected) | Iterations | CPU | busy falls | Ramp starts | logic_ua | ramp_ua |
+|---|---|---|---|---|---|---|---|
+| CI run of be8ac66 (trtol 1, kit subcircuits) | 119302 (33548) | 477237 | 5912 s (98.7 min with six runs beside it) | 3.27151 us | 13.57152 us | 15.969 | 139.631 |
+| development run, morning session (trtol 1, kit subcircuits, clock rising 0.5 ns into each period) | 119356 (33507) | 477534 | 4317 s | 3.2515 us | - | 15.97 | 139.64 |
+| trtol 7, lean copies | 43029 (10424) | 211477 | 1481 s | 3.27154 us | 13.57155 us | 16.203 | 139.876 |
+
+At 7 the sequence is the same to 0.03 ns, and the logic share moves by 0.23 uA against the tenth of the row's margin (11 uA). The run takes 25 min on the loaded machine, a quarter of the CI run's time, but is still over the 20 min a run. The deck now keeps ngspice's truncation tolerance of 7 (`xtrtol=7`, as in the macro decks) and uses the lean copies.
+
+## Bottom-up count
+
+Runs from the lock and the project's own rows (the own rows add no runs), the fault's reruns of its row at every corner, and minutes a run from the CI run of be8ac66 (six runs at a time, wall time close to CPU time), except the current bench's logic run, which is the development run above. Set-up is inside these minutes: about 0.15 min a whole-macro run and under 0.1 min an array bench.
+
+| Bench | Runs | Minutes a run | CPU-min |
+|---|---|---|---|
+| ramp10, ramp50, ramp90 | 15 | 1.0 to 1.3 | 18 |
+| vfinal | 50 | 0.3 to 1.2 | 43 |
+| pm | 20 | 0.7 to 1.7 | 23 |
+| fault swap_amp_inputs (pm again) | 20 | 0.6 to 1.6 | 21 |
+| amp_cm | 2 | 3.3 to 3.5 | 7 |
+| uniqueness | 2 | 1.9 to 2.0 | 4 |
+| powerup | 10 | 7.7 (tt) to 16.3 | 103 |
+| checker | 5 | 24.9 (tt) to 60.5 (sf_cold) | 166 |
+| adaptive | 2 | 16.3 to 17.5 | 34 |
+| remanence | 2 | 41.8 to 42.3 | 84 |
+| sleep | 1 | 17.8 | 18 |
+| current | 1 | 1.7 macro run, 24.7 logic run (98.7 before) | 26 |
+| Sum of the benches built | 130 | | 547 |
+| agreement, still to come | 10 | 5 to 20 (estimate) | 50 to 200 |
+| model coefficient bench, still to come | 1 to 5 | about 11 (estimate) | 11 to 55 |
+
+The agreement estimate assumes two whole-macro power-ups a run (one for each temperature), each about 2.5 min at tt if the power-up state is read from the cell nodes as in the uniqueness bench, or about 7.5 min if it is read out through the controller, and a factor of 1.3 over the corners (powerup's mean over its ten runs against tt). The model estimate assumes nine single-bitcell ramps (three temperatures, three ramp times) of about the cost of a ramp10 to ramp90 run for each corner it needs.
+
+The count stays far above the budget of 200 CPU-min: 547 CPU-min for the benches built, 610 to 800 with the two still to come, and checker, remanence, adaptive, the current bench and the slow corners of powerup each run longer than 20 min. Lean device copies in every deck would take about a sixth to two fifths off (by the pairs above), which leaves about 440 CPU-min for the benches built. The accesses are the bulk: one CI run holds 47 blocks of 64 accesses (five in each of the five checker runs, five in each remanence run, one in each powerup and adaptive run), each about 3.7 min at tt and up to twice that at the slow corners. Bringing the sign-off under 200 CPU-min needs a cheaper access (fewer rejected steps and iterations at the controller's output edges) or fewer access blocks, and neither was found in the bench-side settings tried here.
