@@ -89,7 +89,7 @@ Bypass off costs the macro benches about a fifth to two fifths more. The budget 
 
 ## Where the time goes (decks of the CI run of be8ac66)
 
-We reran copies of the CI run's decks by hand at tt, schematic, with `rusage all` at phase boundaries (`stop when time > t`, then `resume`). The machine was shared with seven to eleven other ngspice runs, so CPU times carry up to a third of noise from memory contention: the same readout phase of the powerup deck took 212 s in one run and 342 s in another with the same iteration counts. Time points and iterations do not move with the load.
+We reran copies of the CI run's decks by hand at tt, schematic, with `rusage all` at phase boundaries (`stop when time > t`, then `resume`). The machine was shared with seven to eleven other ngspice runs, so CPU times carry up to a third of noise from memory contention: a readout iteration cost 7.7 ms in the checker deck and 10.5 ms in the powerup deck an hour later. Time points and iterations do not move with the load.
 
 ### Set-up
 
@@ -140,8 +140,8 @@ Both decks ran with errors 0 and the same readout as in CI. For the other long b
 What this shows:
 
 - Outside the accesses the step sits at the 11 ns limit that keeps the co-simulation from stepping back (note: Co-simulation time reversal), about 91 points a microsecond at 3.3 iterations and 28 ms a point. The 31 us power-up costs about 1.5 min.
-- One access clock costs about 44 accepted and 15 rejected points, 430 iterations and 3.4 s, the same for a write and a read. The points gather after the two sets of controller output edges, 12 ns after each clock edge, and the access phases need 9.7 iterations for each accepted point against 3.3 in the power-up. A 64-word block costs about 3.7 min at tt, so checker's five blocks are 93% of its time, and remanence's five blocks most of its time.
-- checker therefore costs about three times powerup per simulated microsecond, and a powerup run costs the same with or without mismatch: both are set by the count of access clocks.
+- One access clock costs about 44 accepted and 15 rejected points, 430 iterations and 3.2 to 3.5 s, the same for a write and a read. The points gather after the two sets of controller output edges, 12 ns after each clock edge, and the access phases need 9.7 iterations for each accepted point against 3.3 in the power-up. A 64-word block costs about 4 min at tt (3.5 to 4.7), so checker's five blocks are 93% of its time, and remanence's five blocks most of its time.
+- checker therefore costs 2.2 times powerup per simulated microsecond (25 s against 11.5 s), and a powerup run costs the same with or without mismatch: both are set by the count of access clocks.
 - Time points land exactly on the start of the output bridges' 1 ns ramps (258 of 266 clocks) but almost never on their end (6 of 266), so the end of each ramp falls inside a step. With 10 ps ramps the readout phase had 23 % fewer rejected steps and 15 % fewer iterations (checker to 34.5 us, lean copies), but the same CPU (180 s against 179 s), so the ramps' corners are not the cause and the bridges were left as they were.
 
 ## The current bench's logic run
@@ -182,4 +182,4 @@ Runs from the lock and the project's own rows (the own rows add no runs), the fa
 
 The agreement estimate assumes two whole-macro power-ups a run (one for each temperature), each about 2.5 min at tt if the power-up state is read from the cell nodes as in the uniqueness bench, or about 7.5 min if it is read out through the controller, and a factor of 1.3 over the corners (powerup's mean over its ten runs against tt). The model estimate assumes nine single-bitcell ramps (three temperatures, three ramp times) of about the cost of a ramp10 to ramp90 run for each corner it needs.
 
-The count stays far above the budget of 200 CPU-min: 547 CPU-min for the benches built, 610 to 800 with the two still to come, and checker, remanence, adaptive, the current bench and the slow corners of powerup each run longer than 20 min. Lean device copies in every deck would take about a sixth to two fifths off (by the pairs above), which leaves about 440 CPU-min for the benches built. The accesses are the bulk: one CI run holds 47 blocks of 64 accesses (five in each of the five checker runs, five in each remanence run, one in each powerup and adaptive run), each about 3.7 min at tt and up to twice that at the slow corners. Bringing the sign-off under 200 CPU-min needs a cheaper access (fewer rejected steps and iterations at the controller's output edges) or fewer access blocks, and neither was found in the bench-side settings tried here.
+The count stays far above the budget of 200 CPU-min: 547 CPU-min for the benches built, 610 to 800 with the two still to come, and checker, remanence, adaptive, the current bench and the slow corners of powerup each run longer than 20 min. Lean device copies in every deck would take about a sixth to two fifths off (by the pairs above), which leaves about 440 CPU-min for the benches built. The accesses are the bulk: one CI run holds 47 blocks of 64 accesses (five in each of the five checker runs, five in each remanence run, one in each powerup and adaptive run), each about 4 min at tt and up to twice that at the slow corners. Bringing the sign-off under 200 CPU-min needs a cheaper access (fewer rejected steps and iterations at the controller's output edges) or fewer access blocks, and neither was found in the bench-side settings tried here.
