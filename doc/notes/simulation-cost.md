@@ -156,7 +156,7 @@ Logic runs of the CI run's deck (controller netlist of be8ac66), tt, trapezoid c
 | development run, morning session (trtol 1, kit subcircuits, clock rising 0.5 ns into each period) | 119356 (33507) | 477534 | 4317 s | 3.2515 us | - | 15.97 | 139.64 |
 | trtol 7, lean copies | 43029 (10424) | 211477 | 1481 s | 3.27154 us | 13.57155 us | 16.203 | 139.876 |
 
-At 7 the sequence is the same to 0.03 ns, and the logic share moves by 0.23 uA against the tenth of the row's margin (11 uA). Gear integration at 7 was slower still (stopped after 30 min of CPU, not read). The run takes 25 min on the loaded machine, a quarter of the CI run's time, but is still over the 20 min a run. The deck now keeps ngspice's truncation tolerance of 7 (`xtrtol=7`, as in the macro decks) and uses the lean copies.
+At 7 the sequence is the same to 0.03 ns, and the logic share moves by 0.23 uA against the tenth of the row's margin (11 uA). Gear integration at 7 was no faster: stopped unfinished after 29.6 min of CPU, when the trapezoidal run beside it had ended in 28.9 min. The run takes 25 min on the loaded machine, a quarter of the CI run's time, but is still over the 20 min a run. The deck now keeps ngspice's truncation tolerance of 7 (`xtrtol=7`, as in the macro decks) and uses the lean copies.
 
 The whole bench through `signoff sim` on the controller netlist of b69135a (development run, tt, schematic, with other runs beside it): the macro run 99 s, the logic run 1734 s (33479 time points, 10780 rejected, 220409 iterations, 0.45 GB), erase_us 3.2715, ramp_lag_ns -15.97, analog_ua 123.93, logic_ua 15.828, ramp_ua 139.46 (139.63 in the CI run of be8ac66). Row ramp_current met.
 
