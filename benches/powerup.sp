@@ -34,5 +34,6 @@ meas tran domain_peak_v max v(vpuf) from=$&first_access
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 linearize
 wrdata cells.txt all
+rusage all
 .endc
 .end
