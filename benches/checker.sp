@@ -13,6 +13,10 @@
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+* strobe and sense-amplifier inputs
+.save v(xcore.sae) v(xcore.xanalog.xcol.dbl0) v(xcore.xanalog.xcol.dblb0) v(xcore.xanalog.xcol.dbl1)
++ v(xcore.xanalog.xcol.dblb1) v(xcore.xanalog.xcol.dbl2) v(xcore.xanalog.xcol.dblb2)
++ v(xcore.xanalog.xcol.dbl3) v(xcore.xanalog.xcol.dblb3)
 * The step limit stays under the co-simulation output delay. The event-driven parts
 * would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
 * as in the analog-only benches.
@@ -24,5 +28,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
+wrdata sense.txt v(xcore.sae) v(xcore.xanalog.xcol.dbl0) v(xcore.xanalog.xcol.dblb0) v(xcore.xanalog.xcol.dbl1) v(xcore.xanalog.xcol.dblb1) v(xcore.xanalog.xcol.dbl2) v(xcore.xanalog.xcol.dblb2) v(xcore.xanalog.xcol.dbl3) v(xcore.xanalog.xcol.dblb3)
 .endc
 .end

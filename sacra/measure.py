@@ -198,6 +198,35 @@ def pattern_blocks(words, blocks):
     return [(words[64 * index:64 * index + 64], pattern_words(name)) for index, name in enumerate(blocks) if name != "skip"]
 
 
+def strobe_splits(readout, sense, blocks, strobe="v(xcore.sae)", inputs="v(xcore.xanalog.xcol.{side}{group})",
+                  period=PERIOD):
+    """Sense-amplifier input split at each strobe of the compared blocks, signed so that a split towards the
+    expected bit is positive. A word is captured half a clock after the strobe that decided it and is sampled
+    half a clock after that, so its strobe is the rise of sae about one period ahead of the sample."""
+    times, _ = strobes(readout, period)
+    if len(times) != 64 * len(blocks):
+        raise MeasureError(f"expected {64 * len(blocks)} valid words for blocks {blocks}, read {len(times)}")
+    time = column(sense, "time")
+    check_time(time)
+    sae = column(sense, strobe)
+    rises = edges(time, sae, np.max(sae) / 2)
+    splits = []
+    for index, name in enumerate(blocks):
+        if name == "skip":
+            continue
+        expected = pattern_words(name)
+        for address in range(64):
+            sample = times[64 * index + address]
+            near = rises[(rises > sample - 1.25 * period) & (rises < sample - 0.75 * period)]
+            if len(near) != 1:
+                raise MeasureError(f"{len(near)} strobes ahead of the word sampled at {sample:.6g} s")
+            for group, bit in enumerate(expected[address]):
+                split = np.interp(near[0], time, column(sense, inputs.format(side="dbl", group=group))) - \
+                    np.interp(near[0], time, column(sense, inputs.format(side="dblb", group=group)))
+                splits.append(split if bit else -split)
+    return np.array(splits)
+
+
 def probed_cells(table, prefix, supply, at):
     """Cell states from the q nodes of a cells table at a time, in response order."""
     time = column(table, "time")
@@ -280,6 +309,8 @@ def main(argv=None):
     written.add_argument("file")
     written.add_argument("--blocks", required=True, help="one entry a block of 64 words: checker, inverse, or skip")
     written.add_argument("--figure", choices=("errors", "fhd"), default="errors")
+    written.add_argument("--sense", help="record of sae and the sense-amplifier inputs: prints the smallest split "
+                         "towards the written bit at the strobe, in mV")
     written.add_argument("--pair", action="store_true",
                          help="also print pair_bits, the bits in which the first two compared blocks differ")
     distance = commands.add_parser("cells", help="fractional Hamming distance between the probed cells of two arrays")
@@ -317,6 +348,9 @@ def main(argv=None):
             else:
                 for read, expected in pairs:
                     print(f"pattern_fhd = {fhd(response(read), response(expected)):.6g}")
+            if args.sense:
+                splits = strobe_splits(table, read_table(args.sense), args.blocks.split(","))
+                print(f"strobe_split_mv = {np.min(splits) * 1e3:.6g}")
             if args.pair:
                 if len(pairs) < 2:
                     raise MeasureError("pair_bits needs two compared blocks")

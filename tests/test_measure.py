@@ -328,6 +328,34 @@ def test_pair_bits_needs_two_blocks(tmp_path, capsys):
     assert "two compared blocks" in capsys.readouterr().err
 
 
+def test_strobe_split_towards_the_written_bit(tmp_path, capsys):
+    checker, inverse = measure.pattern_words("checker"), measure.pattern_words("inverse")
+    words = np.vstack([np.zeros((64, 4), int), checker, inverse])
+    readout = clocked_readout(words)
+    samples, _ = measure.strobes(readout)
+    # sae rises one period ahead of each sample; the inputs hold the expected split from there on
+    time = np.arange(0, samples[-1] + 50e-9, 0.5e-9)
+    sense = {"time": time, "v(xcore.sae)": np.full_like(time, 1.8)}
+    for group in range(4):
+        sense[f"v(xcore.xanalog.xcol.dbl{group})"] = np.full_like(time, 0.9)
+        sense[f"v(xcore.xanalog.xcol.dblb{group})"] = np.full_like(time, 0.9)
+    for index, sample in enumerate(samples):
+        strobe = sample - 50e-9
+        sense["v(xcore.sae)"][(time > strobe - 10e-9) & (time < strobe)] = 0.0
+        for group, bit in enumerate(words[index]):
+            split = 0.25 if (index, group) == (100, 2) else 1.5
+            after = time >= strobe - 1e-9
+            sense[f"v(xcore.xanalog.xcol.dbl{group})"][after] = 0.9 + (split / 2 if bit else -split / 2)
+            sense[f"v(xcore.xanalog.xcol.dblb{group})"][after] = 0.9 - (split / 2 if bit else -split / 2)
+    path = write_table(tmp_path / "readout.txt", readout)
+    sense_path = write_table(tmp_path / "sense.txt", sense)
+    assert measure.main(["pattern", str(path), "--blocks", "skip,checker,inverse", "--sense", str(sense_path)]) == 0
+    assert capsys.readouterr().out.split() == ["errors", "=", "0", "strobe_split_mv", "=", "250"]
+    # against the other pattern every split points the wrong way
+    assert measure.main(["pattern", str(path), "--blocks", "skip,inverse,checker", "--sense", str(sense_path)]) == 0
+    assert capsys.readouterr().out.split()[-3:] == ["strobe_split_mv", "=", "-1500"]
+
+
 def test_pattern_refuses_wrong_word_count(tmp_path, capsys):
     path = write_table(tmp_path / "readout.txt", clocked_readout(np.zeros((100, 4), int)))
     assert measure.main(["pattern", str(path), "--blocks", "skip,checker"]) == 1
