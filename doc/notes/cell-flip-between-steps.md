@@ -67,3 +67,10 @@ Reruns of the same deck (powerup, ff_hot sample 1, bypass off) with one setting 
 A zero from one rerun does not show that a setting ends the flips, since any change of the step sequence moves where they can fall; the Gear run also shows a whole word read inverted with its cells intact, the same kind of miss as the checkerboard's (note: Checkerboard: whole words not written at ff_hot and fs_hot).
 
 Every flip seen so far thus falls in the first time step after the controller's outputs start to move, in cells whose stored 1 faces a bitline held at 0 V by the access of another row. A cell that flips in 0.2 ns with its wordline off is the solver's: the flipped state is the cell's other stable solution, and the truncation-error check, which the charge tolerance floors, did not reject the step that landed there. Which setting, or which change of the bench's bridges, keeps every deck out of it is left to the sign-off cost work of the next issue, with this signature as its lead; rows checkerboard and powerup_readout stay in `signoff/pending` until then.
+
+## No disturb in the probed runs of commit b69135a
+
+With the pre-load kept on until ERASE, powerup at ff_hot read no flipped cell in either sample, and its one miss in sample 1 was a dropped column select (note: Column-select latch lost its state in the solver). The probed reruns show no disturb at ff_hot that a real circuit could grow into a flip:
+
+- powerup, sample 1, over the readout (30.1 to 33.3 us): no wordline rose above 22 mV while its row was not accessed, and no q node that held 1 with its wordline off fell below the domain voltage.
+- checker, over both patterns (33.2 to 50.9 us), with every bitline pulled to 0 V by writes and reads of other rows: no unaccessed wordline above 16 mV, and no such q node below 99.9% of the domain voltage.

@@ -23,3 +23,8 @@ A bit cell of the adaptive bench flipped within one 0.16 ns time step with nothi
 ## With bypass off
 
 The macro decks now run with bypass off and the default charge tolerance. A development run of checker at ff_hot with that setting read 8 errors again (schematic), 27 min with four other runs beside it. ff_hot has now read 8 errors under two solver settings and 0 or 4 under others, and the addresses of the 0.1 fC run, 16 and 18, are row 4, the row whose read also preceded the flipped cells of powerup at ff_hot. A powerup rerun with Gear integration read one whole word inverted with its cells intact (note: A bit cell flipped between two time points). The cause is open; the next step is the probed checker run at ff_hot that the next issue asks for (wordline, write enable, column select, sense enable, precharge, bitlines and cell nodes of the failing words).
+
+## Cause
+
+The probed runs on commit b69135a found the cause in a powerup run at ff_hot: the column-select latch of the addressed column dropped its state as it closed, no select rose, and the word was lost. The latch holds in the circuit and drops in the solver (note: Column-select latch lost its state in the solver). A write with no select leaves the four cells with their old data. In the CI run of be8ac66, addresses 4 and 8 after the inverse at ff_hot read 1111 and 0000, the checkerboard written there before. A read with no select cannot give those two, because the amplifiers would have repeated the word before, which was the expected one, so both were lost before the read, as a write with no select leaves them. At fs_hot, addresses 43 and 57 after the checkerboard read 0000 for 1111, and the cells' earlier content was not recorded. On b69135a, checker at ff_hot read 0 errors in a probed rerun, with a select in each of its 320 accesses and wide margins in every write and read (figures in that note).
+
