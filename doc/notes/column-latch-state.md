@@ -16,13 +16,13 @@ On commit b69135a, powerup at ff_hot sample 1 read 4 bits that differ from the p
 - Inside the latch, the state node (a_560_47#) went from 1.88 V to 0.70 V in one step of 0.28 ns, the step in which both gate inverters switched completely. In the next step the node between the two feedback PMOS (a_644_413#) went to -1.32 V and stayed there. No device in the cell can take a node there.
 - The data lines held the split of the read of address 41 (0.36 V and 1.28 V in group 0), which the amplifiers read again at the strobe.
 
-The same latch did not drop in a bench of the column alone. That bench holds the column with its precharge and bitline loads, and drives sae, pre_n and the column lines through buf_2 cells with 1 ns edges at ff_hot. Over 12 accesses every select held, both with a 10 ps step limit and with the macro decks' 11 ns limit and `xtrtol=7`. So the circuit holds its select, and the solver loses it. It is the same fault as that of the kit-cell controller: the latch's inner nodes hold a few fC, and at a truncation tolerance of 7 the solver took the whole closing edge in one step and landed in the latch's other state (note: Kit-cell controller took wrong states in ngspice).
+The same latch did not drop in a bench of the column alone. That bench holds the column with its precharge and bitline loads, and drives sae, pre_n and the column lines through buf_2 cells with 1 ns edges at ff_hot. Over 12 accesses every select held, both with a 10 ps step limit and with the macro decks' 11 ns limit and a truncation tolerance of 7. So the circuit holds its select, and the solver loses it. It is the same fault as that of the kit-cell controller: the latch's inner nodes hold a few fC, and at a truncation tolerance of 7 the solver took the whole closing edge in one step and landed in the latch's other state (note: Kit-cell controller took wrong states in ngspice).
 
 The writes and reads themselves have wide margins at ff_hot. In a probed rerun of checker at ff_hot (commit b69135a, schematic, 0 errors), every written cell flipped at least 24.1 ns before its wordline fell, and every access left at least 784 mV between the data lines, in the direction of the cell's bit, when the select fell.
 
-## Runs on commit b69135a
+## Runs on the design of commit b69135a
 
-Development runs, schematic. The probed reruns use the decks that signoff wrote, with saves added, so their time steps are those of the plain runs.
+Development runs, schematic, minutes of wall time with six to ten other runs on the machine. The probed reruns use the decks that signoff wrote, with saves added, so their time steps are those of the plain runs. Checker at tt and fs_hot ran the bench that prints strobe_split_mv.
 
 | Bench, corner | Result | Minutes |
 |---|---|---|
@@ -31,6 +31,8 @@ Development runs, schematic. The probed reruns use the decks that signoff wrote,
 | powerup, ss_cold sample 1 | 0 | 6.9 |
 | checker, ff_hot | 0 errors, every one of the 320 accesses with exactly one select | 21.5 |
 | powerup, ff_hot sample 1, truncation tolerance 1 | 0 mismatches, every access with one select | 8.1 |
+| checker, tt | 0 errors, strobe_split_mv 1096.7 | about 23 |
+| checker, fs_hot | 0 errors, strobe_split_mv 1059.1 | 22.9 |
 
 The truncation tolerance of 1 is XSPICE's own default for decks with event-driven parts. It took 12976 time points against 7111 in the same deck at 7. The CI run of be8ac66 read 2 bits wrong at ss_cold sample 1, in address 0, the first word read, with the cells intact. That run saved nothing to show a dropped select there, and powerup at ss_cold sample 1 on b69135a reads 0.
 
