@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-2
      - The sign-off took 94 min on 8 cores and over 400 CPU-min, more than a 2-core CI machine can finish in 120 min.
      - serious
-     - Profile each long bench and cut at the cause, within 200 CPU-min and 20 min a run. Only the ramp-current bench has been cut so far (FL-8).
-     - The cost table in the README. The budget is not met.
+     - Each long bench was profiled with ``rusage all`` by phase. Set-up is about 9 s a run, not the 3 min that was thought; the time is in the access clocks, about 44 accepted and 15 rejected time points for each 50 ns access, at the controller's output edges. The current bench's logic run calls lean copies of the kit's device subcircuits and runs at ngspice's truncation tolerance of 7, which cut it from 99 to about 25 min with the logic share within 0.3 uA (note ``simulation-cost``).
+     - The cost table in the README and the bottom-up count in the cost note (about 550 CPU-min for the benches built). The budget is not met.
    * - FL-3
      - The current bench pulsed start at a fixed time, and its kit-cell controller erased twice after one reset, so the start was lost and ``ramp_current`` had no value.
      - serious
@@ -101,12 +101,13 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
      - checker reads whole words wrong at ff_hot and fs_hot, and powerup differs from the probed cells in 2 bits at fs_hot.
      - serious
      - Partly the solver: a resolved bit cell flipped within one 0.16 ns step with nothing driving it (adaptive at tt), and with chgtol at 0.1 fC in every deck checker and powerup read 0 at fs_hot. At ff_hot checker still read 8 errors and powerup 2 bits in one sample; those two cells also flipped within one step, and neither flips with bypass off or with the Sparse solver (development runs). 0.1 fC doubled the macro benches' cost and was taken back. The macro decks now run with bypass off, which ended the flip at tt; checker still reads 8 errors at ff_hot, and powerup read 7 flipped cells at ff_hot sample 1, each in the first step after the controller's outputs began to switch (development runs). Which setting ends the flips is left to the cost work, with that signature as its lead (notes ``cell-flip-between-steps`` and ``checker-words``).
-     - Rows ``checkerboard`` and ``powerup_readout``, listed in ``signoff/pending``; ``adaptive_readout`` at tt.
+       Probed reruns then showed the cause of the whole-word misses: the kit latch that holds each column select dropped its state in one solver step as it closed, at the macro decks' truncation tolerance of 7, so no select rose for that access; the same deck at a tolerance of 1 read every word, and the writes and reads themselves keep 24 ns and 784 mV of margin at ff_hot (note ``column-latch-state``). The pre-load kept on until ERASE took away the overshoot under the first reads.
+     - Rows ``checkerboard`` and ``powerup_readout`` at five corners, ``adaptive_readout`` at tt; checker prints ``strobe_split_mv``, the smallest split towards the bit at the strobe.
    * - FL-5
      - The extracted core may lose the 6 degrees of margin that the schematic has at sf_cold.
      - moderate
-     - Draw the gate net short and the Miller capacitor's bottom plate on the amplifier side. Not drawn yet.
-     - ``loop_phase_margin`` on the extracted core, listed as ``regulator_layout``.
+     - Drawn on the development branch ``layout``: gate net short, Miller capacitor grown to 1.8 pF with its bottom plate on the amplifier side, extracted margin 56.94 deg at worst. Not in main yet, because the finger change that LVS needs raises the BIAS domain at fs_hot above 40 mV (note ``drawn-core-bias``).
+     - ``loop_phase_margin`` in the regulator's own configuration on the branch; listed as ``regulator_layout``.
    * - FL-6
      - The review table said that the cases were worked by hand.
      - minor
@@ -120,13 +121,13 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-8
      - The gate-level current sequence needs about 74 min, and the cost budget was set top-down.
      - serious
-     - The current bench adds the supply of the macro with the controller co-simulated to that of the controller as kit cells alone through the same sequence. The bottom-up count is not done yet.
+     - The current bench adds the supply of the macro with the controller co-simulated to that of the controller as kit cells alone through the same sequence. The bottom-up count, runs times set-up and stepping with the fault's reruns, is in the cost note.
      - current prints both shares (``analog_ua``, ``logic_ua``); cost table in the README.
    * - FL-9
      - Once drawn, the core would silence the swapped-input fault, break the gain bench and fail LVS with its probe inside.
      - serious
-     - Devices-only cell with ``amp_out`` and ``gate`` pins, loads and probe in one include. Not drawn yet.
-     - ``regulator_layout`` in ``signoff/pending``.
+     - On the development branch ``layout``: devices-only cell with ``amp_out`` and ``gate`` pins, probe, join and outside loads in one include, the gain bench rebuilt around the drawn cell, and the swapped pair drawn as the layout fault, which LVS catches.
+     - ``regulator_layout`` and ``layout_fault`` in ``signoff/pending`` until the core comes to main.
    * - FL-10
      - A slow pre-load release cannot be built, since the sink runs in weak inversion from a shared gate node.
      - serious
