@@ -10,6 +10,14 @@ A probed run of the remanence deck at tt (development run) showed the order of e
 
 The controller turns the amplifier off one clock into ERASE instead of on the edge that enters it, so the wordlines rise from the regulated domain and vpuf falls under them (`rtl/sacra_ctrl.sv`). The controller is 241 cells, 4 fewer. Rerun at ss_cold on both mismatch samples (remanence, schematic, development run): pattern_fhd 0.473 to 0.504, so row remanence_fhd is met, and pair_bits 11 and 22.
 
-## Still open
+## Attempts on remanence_pair
 
-Row remanence_pair (at most 2 bits) is not met: 11 and 22 cells still power up the same way after the pattern and after its inverse, so the erase leaves a residual that outweighs the weakest cells' mismatch. Raising the wordlines from vdda rather than vpuf through the erase, or a longer ERASE with the domain held up, are the next things to try. The row stays in `signoff/pending` with these figures.
+Row remanence_pair (at most 2 bits) is not met. The cells whose mismatch is weakest still power up the way the erase left them. Each attempt below is a development run of remanence at ss_cold on both mismatch samples (schematic).
+
+| Attempt | remanence_fhd | remanence_pair |
+|---|---|---|
+| 1. Amplifier off one clock into ERASE, so the wordlines rise from the regulated domain (above) | 0.473 to 0.504 | 11 and 22 |
+| 2. Pre-load on until ERASE, and the second power-down a reset in HOLD in the POWER_DOWN order (commit c663f21) | 0.465 to 0.527 | 16 and 19 |
+| 3. Amplifier and pre-load held eight clocks into ERASE, so the raised rows draw the cells to the grounded bitlines from a held domain for 0.4 us (branch erase-hold, commit e95bd20, not in the design) | 0.484 to 0.508 | 10 and 10 |
+
+Holding the domain longer under raised rows brought the worse sample from 19 to 10 bits, and the better one did not move. So the residual is set mostly after the hold, while vpuf falls. The wordlines are driven from vpuf, so the access devices lose their gate drive as the domain falls through their threshold, and each cell keeps the split that its pull-ups last left on the two nodes. The next attempt is to keep the access devices on through the whole fall, for example wordlines driven from vdda during ERASE with the driver's PMOS isolated from vpuf. Attempt 3 also moves the time at which every macro run's erase after reset ends, so it waits for the next set of whole-macro runs. The row stays in `signoff/pending` with its best figure, 10 bits.
