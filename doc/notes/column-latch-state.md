@@ -22,7 +22,7 @@ The writes and reads themselves have wide margins at ff_hot. In a probed rerun o
 
 ## Runs on the design of commit b69135a
 
-Development runs, schematic, minutes of wall time with six to ten other runs on the machine. The probed reruns use the decks that signoff wrote, with saves added, so their time steps are those of the plain runs. The last three checker runs used the bench that prints strobe_split_mv.
+Development runs, schematic, minutes of wall time with six to ten other runs on the machine. The probed reruns use the decks that signoff wrote, with saves added, so their time steps are those of the plain runs. The last four checker runs used the bench that prints strobe_split_mv.
 
 | Bench, corner | Result | Minutes |
 |---|---|---|
@@ -34,8 +34,9 @@ Development runs, schematic, minutes of wall time with six to ten other runs on 
 | checker, tt | 0 errors, strobe_split_mv 1096.7 | about 23 |
 | checker, fs_hot | 0 errors, strobe_split_mv 1059.1 | 22.9 |
 | checker, ff_hot | 0 errors, strobe_split_mv 1167.7 | about 22 |
+| checker, ff_hot, truncation tolerance 1 | 0 errors, strobe_split_mv 1197.4 | 37.1 |
 
-The truncation tolerance of 1 is XSPICE's own default for decks with event-driven parts. It took 12976 time points against 7111 in the same deck at 7. The CI run of be8ac66 read 2 bits wrong at ss_cold sample 1, in address 0, the first word read, with the cells intact. That run saved nothing to show a dropped select there, and powerup at ss_cold sample 1 on b69135a reads 0.
+The truncation tolerance of 1 is XSPICE's own default for decks with event-driven parts. It took 12976 time points against 7111 in the same powerup deck at 7, and checker at ff_hot took 39281 against 17579 (2224 s of analysis against 1290 s in the probed rerun). The CI run of be8ac66 read 2 bits wrong at ss_cold sample 1, in address 0, the first word read, with the cells intact. That run saved nothing to show a dropped select there, and powerup at ss_cold sample 1 on b69135a reads 0.
 
 ## Fix
 
