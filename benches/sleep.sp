@@ -23,14 +23,19 @@
 .option chgtol=1e-16 bypass=1
 .tran 20n 8u 0 2n
 .meas tran busy_end when v(busy)={vdd/2} fall=last
-* Erase after reset, from the release of rst_n at 125.5 ns to the fall of busy.
-.meas tran erase_us param='(busy_end-125.5n)*1e6'
 .meas tran vdda_ua avg par('-i(vdda)*1e6') from=6u to=8u
 .meas tran vccd_ua avg par('-i(vccd)*1e6') from=6u to=8u
 .meas tran supply_ua param='vdda_ua+vccd_ua'
 
+.csparam half_vdd={vdd/2}
 .control
 run
+
+* Erase after reset, from the release of rst_n at 125.5 ns to the fall of busy. A .meas card
+* with param= that names another measure failed here under a control block.
+meas tran busy_fall when v(busy)=$&half_vdd fall=last
+let erase_us = (busy_fall - 125.5e-9) * 1e6
+print erase_us
 rusage all
 .endc
 .end
