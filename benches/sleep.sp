@@ -22,20 +22,25 @@
 * (16.7 min) had it on.
 .option chgtol=1e-16 bypass=1
 .tran 20n 8u 0 2n
-.meas tran busy_end when v(busy)={vdd/2} fall=last
-.meas tran vdda_ua avg par('-i(vdda)*1e6') from=6u to=8u
-.meas tran vccd_ua avg par('-i(vccd)*1e6') from=6u to=8u
-.meas tran supply_ua param='vdda_ua+vccd_ua'
-
 .csparam half_vdd={vdd/2}
 .control
 run
 
-* Erase after reset, from the release of rst_n at 125.5 ns to the fall of busy. A .meas card
-* with param= that names another measure failed here under a control block.
-meas tran busy_fall when v(busy)=$&half_vdd fall=last
-let erase_us = (busy_fall - 125.5e-9) * 1e6
+* ERASE AFTER RESET
+* From the release of rst_n at 125.5 ns to the fall of busy.
+meas tran busy_end when v(busy)=$&half_vdd fall=last
+let erase_us = (busy_end - 125.5e-9) * 1e6
 print erase_us
+
+* POWERED DOWN
+* The measures run here, on the saved currents: under a control block the .meas cards'
+* par() expressions found no vectors and the run gave no value.
+meas tran vdda_avg avg i(vdda) from=6e-6 to=8e-6
+meas tran vccd_avg avg i(vccd) from=6e-6 to=8e-6
+let vdda_ua = -vdda_avg * 1e6
+let vccd_ua = -vccd_avg * 1e6
+let supply_ua = vdda_ua + vccd_ua
+print vdda_ua vccd_ua supply_ua
 rusage all
 .endc
 .end
