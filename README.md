@@ -18,7 +18,9 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Schematic figures from the CI run of commit 63f3af2 on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), the first with bypass off in the macro decks, except where a row names another run. Row ramp_current is the sum of two runs at tt (architecture, Benches): the analog supplies from the macro run with the controller co-simulated, and the logic supply from the controller's kit-cell netlist alone through the same sequence, at a 1 fC charge tolerance and with its clock rising 5 ns before the macro run's, clear of the reset release (design note: Kit-cell controller took wrong states in ngspice). The misses of checkerboard and powerup_readout are at least partly the solver's: probed reruns showed resolved bit cells flip within one time step of about 0.2 ns with their wordlines off, each in the first step after the controller's outputs began to switch (design note: A bit cell flipped between two time points). A charge tolerance of 0.1 fC in every deck doubled the cost of every macro bench (CI run of commit a042238) and was taken back; the macro decks now run with bypass off, ngspice's default, which ended the flip that adaptive_readout read at tt but not those at ff_hot, and the two rows stay in `signoff/pending`. Every figure is from the transistor-level schematic netlists: no block is drawn yet, so none is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
+Schematic figures from the CI run of commit 7fc5d8b on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), except where a row names another run. That run ended SIGNOFF FAIL for one reason: the sleep bench's measures, once its deck had a control block, found no vectors and row sleep_current gave no value. Commit b260bf5 measures in the control block, and the figure below is from a development run of that deck. Every other failing row of that run is in `signoff/pending`.
+
+Row ramp_current is the sum of two runs at tt (architecture, Benches): the analog supplies from the macro run with the controller co-simulated, and the logic supply from the controller's kit-cell netlist alone through the same sequence. The misses of checkerboard and powerup_readout are whole words lost when the kit latch that holds each column select drops its state in one solver step as it closes, at the macro decks' truncation tolerance of 7 (design note: Column-select latch lost its state in the solver). Every figure is from the transistor-level schematic netlists. The regulator core is drawn on a development branch but not yet in main (design note: Drawn regulator core: domain above 40 mV in BIAS at fs_hot), so no figure is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
@@ -26,14 +28,14 @@ Schematic figures from the CI run of commit 63f3af2 on a clean clone (`.ci/run` 
 | ramp_50us | at least 42.5, at most 57.5 us | ramp50 | 44.06 at ff_hot | 44.06 to 55.57 | met (5 runs), schematic |
 | ramp_90us | at least 76.5, at most 103.5 us | ramp90 | 79.34 at ff_hot | 79.34 to 100.03 | met (5 runs), schematic |
 | vpuf_final | at least 1.44, at most 1.56 V | vfinal | 1.526 at sf_cold sample 3 | 1.485 to 1.526 | met (50 runs), schematic |
-| loop_phase_margin | at least 45 deg | pm | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | 51.09 to 85.64 | met (20 runs), schematic; the row is stated on the extracted netlist, not drawn yet |
-| checkerboard | at most 0 | checker | 8 at ff_hot | 0 to 8 (8 at fs_hot, 0 at tt, ss_cold, sf_cold) | missed, pending: whole words read wrong at the fast hot corners, cause open |
-| powerup_readout | at most 0 | powerup | 7 at ff_hot sample 1 | 0 to 7 (2 at ss_cold sample 1, 0 in 8 runs) | missed, pending: cells flipped within one solver step at ff_hot, a read miss at ss_cold |
+| loop_phase_margin | at least 45 deg | pm | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | 51.09 to 85.64 | met (20 runs), schematic; the row is stated on the extracted netlist, which is on the development branch only |
+| checkerboard | at most 0 | checker | 5 at ff_hot | 0 to 5 (4 at fs_hot, tt and sf_cold, 0 at ss_cold) | missed, pending: column-select latch lost in the solver |
+| powerup_readout | at most 0 | powerup | 3 at fs_hot sample 2 | 0 to 3 (0 in the other nine runs) | missed, pending: the same latch |
 | uniqueness | at least 0.40, at most 0.60 | uniqueness | 0.523 at tt | 0.512 to 0.523 | met (2 runs), schematic |
-| adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.19 at tt sample 2 | 85.19 to 94.44 | met (2 runs), schematic |
+| adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.19 at tt sample 2 | 85.19 to 94.43 | met (2 runs), schematic |
 | adaptive_readout | at most 0 | adaptive | 0 at tt | 0 to 0 | met (2 runs), schematic |
-| ramp_current | at most 250 uA | current | 139.63 at tt (CI run of be8ac66: analog 123.93, logic 15.97, kit-cell controller 16 ns ahead of the co-simulated one) | - | met (1 run), schematic |
-| sleep_current | at most 2 uA | sleep | 0.4215 at ff_hot | - | met (1 run), schematic |
+| ramp_current | at most 250 uA | current | 140.83 at tt (analog 123.92, logic 16.91, kit-cell controller 16 ns ahead of the co-simulated one) | - | met (1 run), schematic |
+| sleep_current | at most 2 uA | sleep | SLEEP_FIGURE | - | SLEEP_STATUS |
 | adaptive_cold, adaptive_hot, model_agreement | | model, agreement | - | - | not built yet |
 | adaptive_cold_gain, adaptive_hot_gain | stretch | model | - | - | not built yet (stretch rows gate nothing) |
 | ctrl_bench, ctrl_reset, flow_* | | ctrl_bench, ctrl_reset, flow | - | - | not built yet |
@@ -44,13 +46,14 @@ Schematic figures from the CI run of commit 63f3af2 on a clean clone (`.ci/run` 
 | settled_done_edges | at most 0 | vfinal | 0 | 0 | met (10 runs), schematic |
 | loop_sign | at least 1 | pm | 1 | 1 | met (20 runs), schematic |
 | amp_gain | at least 40 dB | amp_cm | 72.99 at sf_cold | 72.99 to 73.12 | met (2 runs), schematic |
-| readout_cycles | 64 | powerup | 64 | 64 | met (10 runs), schematic |
-| remanence_fhd | at least 0.4 | remanence | 0.4648 at ss_cold sample 1 | 0.4648 to 0.5039 | met (4 values, 2 runs), schematic |
-| remanence_pair | at most 2 | remanence | 19 at ss_cold sample 2 | 10 to 19 | missed, pending |
+| readout_cycles | 64 | powerup | 64 | 64 | met (10 runs; the CI run judged the two at tt, and commit b7d117e judges all ten), schematic |
+| domain_peak | at most 1.56 V | powerup | 1.5174 at ff_hot sample 1 | 1.4907 to 1.5174 | met in all 10 runs (the CI run judged the two at tt, and commit b7d117e judges all ten), schematic |
+| remanence_fhd | at least 0.4 | remanence | 0.4648 at ss_cold sample 1 | 0.4648 to 0.5273 | met (4 values, 2 runs), schematic |
+| remanence_pair | at most 2 | remanence | 19 at ss_cold sample 1 | 16 to 19 | missed, pending (best 10 and 10 on branch erase-hold) |
 
 ![Domain ramp for the three codes at tt](doc/ramps.png)
 
-The plot is written by `scripts/plot_ramps.py` from the vpuf records of the ramp10, ramp50 and ramp90 runs at tt of the CI run of commit 46b1dd8 (schematic; the regulator and ramp have not changed since). The spike near 19.5 us on the 10 us code is the pre-load release, an open design failure (design note: Domain overshoot when the pre-load is released).
+The plot is written by `scripts/plot_ramps.py` from the vpuf records of the ramp10, ramp50 and ramp90 runs at tt of the CI run of commit 7fc5d8b (schematic). The pre-load now stays on until ERASE, so the 10 us code shows only the overshoot at the end of the ramp, which falls inside SETTLE: end_peak_v 1.548 V at tt and 1.531 to 1.548 V over the five corners.
 
 ## Using it
 
@@ -85,23 +88,23 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 ## Simulation cost
 
-Design review DR-7 asked for the cost of the whole-macro runs to be measured. The minutes below are the wall time of each single-threaded ngspice run in the CI run of commit 63f3af2, the first with bypass off in the macro decks, from its deck's writing to its log's last line, with six runs in parallel on 8 cores and nothing else running, so they stand close to CPU time but somewhat above it. That CI run took 104.5 min of wall time, and its runs sum to about 513 CPU-min, against the plan's budget of 60 min (aim 30) and the architecture's 200 CPU-min and 20 min a run: not met, and the work of the next issue. The CI run of be8ac66 (the current bench's clock fix on top) ended SIGNOFF OPEN after 127.9 min, over the CI's 120-min limit: every run was slower there than in the run of 63f3af2 (adaptive 16.3 to 17.5 min against 9.8 to 10.1, ramp10 1.3 against 0.8, remanence 41.8 to 42.3 against 30.9 to 31.8), with the same decks apart from the current bench, so the machine's speed moved by about half between the two runs.
+Each figure below is the wall time of one single-threaded ngspice run in the CI run of commit 7fc5d8b on a clean clone, from its deck's writing to its log's last line, with six runs in parallel on 8 cores and nothing else running, so it stands close to CPU time but somewhat above it. Set-up (parsing, expansion and the kit's models) takes about 9 s of a whole-macro run (simulation-cost note), so the minutes are stepping. That CI run took 80.2 min of wall time and its runs sum to about 384 CPU-min, against the architecture's budget of 200 CPU-min, 20 min a run and 40 min of wall time: not met. The bottom-up count, with the model and agreement still to come, is in the simulation-cost note.
 
 | Bench | Runs | Simulated | Minutes a run at tt | Least to most, all runs | Sum of minutes |
 |---|---|---|---|---|---|
-| ramp10 | 5 | 35.4 us | 0.8 | 0.8 to 0.9 | 4 |
-| ramp50 | 5 | 88 us | 0.8 | 0.6 to 0.8 | 4 |
-| ramp90 | 5 | 145 us | 0.6 | 0.6 | 3 |
-| vfinal | 50 | 3 us | 0.6 | 0.2 to 0.8 | 31 |
-| pm | 20 | operating points and AC | 0.7 | 0.5 to 1.3 | 17 |
-| amp_cm | 2 | DC sweeps | - | 2.5 to 2.8 | 5 |
-| checker | 5 | 51 us | 28.3 | 25.3 to 55.0 (sf_cold) | 166 |
-| powerup | 10 | 38 us | 6.8 to 7.3 | 6.5 to 12.3 (sf_cold) | 80 |
-| uniqueness | 2 | 27 us, two regulated arrays | 1.6 | 1.6 | 3 |
-| adaptive | 2 | 150 us | 9.8 to 10.1 | 9.8 to 10.1 | 20 |
-| current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 1.7 + 98.7 (CI run of be8ac66, the right sequence; 2.3 + 79.7 in that of 63f3af2, one clock ahead) | - | 100 |
-| sleep | 1 | 8 us, controller as kit cells | - | 19.4 | 19 |
-| remanence | 2 | 115 us | - | 30.9 to 31.8 | 63 |
-| fault swap_amp_inputs | 20 | pm again on the faulted copy | - | - | 16 |
+| ramp10 | 5 | 35.4 us | 0.7 | 0.7 to 0.8 | 4 |
+| ramp50 | 5 | 88 us | 0.6 | 0.6 to 0.8 | 4 |
+| ramp90 | 5 | 145 us | 0.7 | 0.7 to 0.8 | 4 |
+| vfinal | 50 | 3 us | 0.6 | 0.2 to 0.8 | 30 |
+| pm | 20 | operating points and AC | 0.6 to 0.7 | 0.5 to 1.1 | 15 |
+| amp_cm | 2 | DC sweeps | - | 2.3 | 5 |
+| checker | 5 | 51 us | 19.3 | 18.2 to 39.0 (sf_cold) | 116 |
+| powerup | 10 | 38 us | 5.3 to 5.6 | 5.2 to 10.1 (sf_cold) | 66 |
+| uniqueness | 2 | 27 us, two regulated arrays | 1.4 to 1.5 | 1.4 to 1.5 | 3 |
+| adaptive | 2 | 150 us | 8.9 to 9.1 | 8.9 to 9.1 | 18 |
+| current | 1 | 28 us macro, controller co-simulated; 26.6 us controller as kit cells | 1.3 + 23.1 | - | 24 |
+| sleep | 1 | 8 us, controller as kit cells | - | 30.3 | 30 |
+| remanence | 2 | 115 us | - | 24.8 to 25.0 | 50 |
+| fault swap_amp_inputs | 20 | pm again on the faulted copy | - | 0.5 to 1.2 | 16 |
 
-The current bench's logic run (the controller as kit cells at a 1 fC charge tolerance, bypass on) is the longest single run, 99 min in the CI run of be8ac66 (119302 time points; a development run through the same sequence took 72 min), close to its bench's 110-min limit, and the checkerboard at sf_cold the longest co-simulated one, 55 min. Against the CI run of dfe2ca2 (bypass on) the checker runs took two fifths more and the powerup runs a fifth more; the adaptive runs took less. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
+The longest runs are the checkerboard at sf_cold (39 min) and the sleep bench (30 min), both over the 20 min a run. The current bench's logic run took 99 min in the CI run of be8ac66 and 23 min here: it calls lean copies of the kit's device subcircuits that hold only the size bins in use, and runs at ngspice's truncation tolerance of 7, with its logic share within 0.3 uA of the run at 1 (simulation-cost note). The access clocks set the rest: each 50 ns access of a macro run costs about 44 accepted and 15 rejected time points at the controller's output edges, and the five blocks of 64 accesses are 93% of a checker run. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
