@@ -23,4 +23,4 @@ The specification also names slow and cold at nominal passives, fast and hot at 
 | ss_passives_low | 8.807 us, 21.1 mV | 73.13 dB (72.83) | 1.5012 V | 45.72 deg (iload 100 uA, 0.75 V) | not run |
 | ff_passives_high | 11.060 us, 29.8 mV | 72.63 dB (62.25) | 1.5009 V | 62.72 deg (iload 100 uA, 0.75 V) | not run |
 
-Every figure that was run meets its row's limit, but the passives corners take most of the margin. At ss_passives_low the MIM capacitors are at their low corner and the Miller capacitor with them, and the phase margin at 0.75 V and 100 uA is 45.72 deg, 0.7 deg above the limit, against 51.09 at the worst of the five corners of the limits. The ramp time sits at 8.807 us there and at 11.060 us at ff_passives_high, 0.31 and 0.44 us inside the limits. The drawn core's larger Miller capacitor (1.8 pF, development branch layout) is expected to raise that margin, which a run at ss_passives_low on the extracted core must show. Powerup at ff_hot_low and at the passives corners was not run.
+Every figure that was run meets its row's limit, but the passives corners take most of the margin. At ss_passives_low the MIM capacitors are at their low corner and the Miller capacitor with them, and the phase margin at 0.75 V and 100 uA is 45.72 deg, 0.7 deg above the limit, against 51.09 at the worst of the five corners of the limits. The ramp time sits at 8.807 us there and at 11.060 us at ff_passives_high, 0.31 and 0.44 us inside the limits. The drawn core's larger Miller capacitor (1.8 pF, development branch layout) may raise that margin, which only a run at ss_passives_low on the extracted core can show. Powerup at ff_hot_low and at the passives corners was not run.
