@@ -35,7 +35,7 @@ Row ramp_current is the sum of two runs at tt (architecture, Benches): the analo
 | adaptive_ramp | at least 76.5, at most 103.5 us | adaptive | 85.19 at tt sample 2 | 85.19 to 94.43 | met (2 runs), schematic |
 | adaptive_readout | at most 0 | adaptive | 0 at tt | 0 to 0 | met (2 runs), schematic |
 | ramp_current | at most 250 uA | current | 140.83 at tt (analog 123.92, logic 16.91, kit-cell controller 16 ns ahead of the co-simulated one) | - | met (1 run), schematic |
-| sleep_current | at most 2 uA | sleep | SLEEP_FIGURE | - | SLEEP_STATUS |
+| sleep_current | at most 2 uA | sleep | 0.4224 at ff_hot (vdda 0.1032, vccd 0.3192; erase after reset 3.126 us), development run of commit b260bf5 | - | met (1 run), schematic; no value in the CI run of 7fc5d8b (see above) |
 | adaptive_cold, adaptive_hot, model_agreement | | model, agreement | - | - | not built yet |
 | adaptive_cold_gain, adaptive_hot_gain | stretch | model | - | - | not built yet (stretch rows gate nothing) |
 | ctrl_bench, ctrl_reset, flow_* | | ctrl_bench, ctrl_reset, flow | - | - | not built yet |
