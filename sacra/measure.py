@@ -210,6 +210,8 @@ def strobe_splits(readout, sense, blocks, strobe="v(xcore.sae)", inputs="v(xcore
     check_time(time)
     sae = column(sense, strobe)
     rises = edges(time, sae, np.max(sae) / 2)
+    differences = [column(sense, inputs.format(side="dbl", group=group)) - column(sense, inputs.format(side="dblb", group=group))
+                   for group in range(4)]
     splits = []
     for index, name in enumerate(blocks):
         if name == "skip":
@@ -221,8 +223,7 @@ def strobe_splits(readout, sense, blocks, strobe="v(xcore.sae)", inputs="v(xcore
             if len(near) != 1:
                 raise MeasureError(f"{len(near)} strobes ahead of the word sampled at {sample:.6g} s")
             for group, bit in enumerate(expected[address]):
-                split = np.interp(near[0], time, column(sense, inputs.format(side="dbl", group=group))) - \
-                    np.interp(near[0], time, column(sense, inputs.format(side="dblb", group=group)))
+                split = np.interp(near[0], time, differences[group])
                 splits.append(split if bit else -split)
     return np.array(splits)
 
