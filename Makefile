@@ -10,11 +10,11 @@ BENCH ?= ramp10
 CORNER ?= tt
 CONFIG ?= signoff/sacra.toml
 
-.PHONY: all build netlists views symbols test sim signoff long plots clean
+.PHONY: all build netlists lean views symbols test sim signoff long plots clean
 
 all: build
 
-build: netlists views gates
+build: netlists views gates lean
 
 include scripts/logic.mk
 
@@ -25,6 +25,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $< >/dev/null
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# LEAN DEVICE COPIES
+# The kit's FET subcircuits with only the size bins in use, from the model file that the sign-off's
+# header names at every corner, appended to each leaf netlist under its own prefix in build/lean.
+KIT_FET_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
+LEAN_NETLISTS := $(NETLISTS)
+
+lean: build/lean/.done
+
+build/lean/.done: $(LEAN_NETLISTS) scripts/lean_devices.py
+	python3 scripts/lean_devices.py --models $(KIT_FET_MODELS) --out $(@D) $(LEAN_NETLISTS)
+	@touch $@
 
 # Symbols are written by xschem's own make_sym.awk and then committed.
 symbols:

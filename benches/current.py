@@ -7,10 +7,14 @@ from pathlib import Path
 
 from sacra import measure
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import lean_devices  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|aborted|unable to open|undefined parameter|"
                      r"no such vector|cannot open|mismatched", re.I | re.M)
+PREFIX = "lean_kit_"
 
 
 def cosim(folder, name):
@@ -25,50 +29,24 @@ def cosim(folder, name):
 
 def lean_kit_cells(folder, netlist):
     """The kit's cell library, with its transistors calling copies of the kit's device subcircuits that
-    hold only the size bins these cells use. Each expanded kit subcircuit carries every bin (about 770 KB
-    an instance), so the logic run held 2.1 GB; with the copies it holds 0.4 GB and steps about a
-    quarter faster, and its output is the same to the last digit (simulation-cost note)."""
+    hold only the size bins these cells use, written from the model file that the corner's header names.
+    The copies take their own prefix, apart from the build's copies for the macro's own cells."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     models = Path(re.search(r"^\.include\s+\"?(\S*models_fet\.spice)", header, re.M)[1]).read_text().split("\n")
     library = KIT_CELLS.read_text()
     used = set(re.findall(r"(sky130_fd_sc_hd__\w+)\s*$", Path(netlist).read_text() + (ROOT / "spice" / "sacra_macro.sp").read_text(), re.M))
     bodies = [re.search(rf"^\.subckt {cell} .*?^\.ends", library, re.M | re.S | re.I)[0] for cell in sorted(used)
               if re.search(rf"^\.subckt {cell} ", library, re.M | re.I)]
-    sizes = {}
-    for device, width, length in re.findall(r"^x\S* .* (sky130_fd_pr__[np]fet_\w+) w=(\S+)u l=(\S+)u", "\n".join(bodies), re.M | re.I):
-        sizes.setdefault(device, set()).add((float(width) * 1e-12, float(length) * 1e-12))
-
-    # DEVICE COPIES
-    copies = []
-    for device, found in sorted(sizes.items()):
-        start = next(index for index, line in enumerate(models) if re.match(rf"\.subckt\s+{device}\s", line))
-        end = next(index for index in range(start, len(models)) if models[index].startswith(".ends"))
-        head, bins, current = [], [], None
-        for line in models[start:end]:
-            if line.startswith(".model"):
-                current = [line]
-                bins.append(current)
-            elif current is not None and (line.startswith("+") or line.startswith("*") or not line.strip()):
-                current.append(line)
-            else:
-                current = None
-                head.append(line)
-
-        def bound(card, key):
-            return float(re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", " ".join(card))[1])
-
-        # Limits are taken as closed, so a size on a bin edge keeps both neighbours and ngspice still picks.
-        kept = [card for card in bins if any(bound(card, "lmin") * (1 - 1e-9) <= length <= bound(card, "lmax") * (1 + 1e-9) and
-                                             bound(card, "wmin") * (1 - 1e-9) <= width <= bound(card, "wmax") * (1 + 1e-9)
-                                             for width, length in found)]
-        head[0] = head[0].replace(device, f"lean_{device[len('sky130_fd_pr__'):]}", 1)
-        copies += head + [line for card in kept for line in card] + [models[end]]
+    cells = folder / "kit_cells_used.spice"
+    cells.write_text("\n".join(bodies) + "\n")
+    sizes = lean_devices.device_sizes([cells])
+    copies = [line for device in sorted(sizes) for line in lean_devices.lean_copy(models, device, sizes[device], PREFIX)]
 
     # The cells in use call the copies; the rest of the library stays as the kit wrote it.
     for body in bodies:
         lean = body
         for device in sizes:
-            lean = re.sub(rf"(?m)^(x\S* .* ){device}(?= )", rf"\1lean_{device[len('sky130_fd_pr__'):]}", lean, flags=re.I)
+            lean = re.sub(rf"(?m)^(x\S* .* ){device}(?= )", lambda found: found[1] + lean_devices.lean_name(device, PREFIX), lean, flags=re.I)
         library = library.replace(body, lean)
     path = folder / "kit_cells.spice"
     path.write_text("* Kit cells with lean device copies, written by benches/current.py\n" + library + "\n" + "\n".join(copies) + "\n")

@@ -47,8 +47,6 @@ iinject 0 xreg.gate dc 0 ac 0
 * Plots are named in order: the pre-load run makes op1, ac1 and ac2, the run without it op2, ac3 and ac4.
 
 * PRE-LOAD ON
-  alterparam preload = 1
-  reset
   op
   let gate_1 = v(xreg.gate)
   alter @v.xreg.vloop[acmag] = 1
@@ -69,8 +67,9 @@ iinject 0 xreg.gate dc 0 ac 0
   let sign_1 = 2*(real(loop[0]) gt 0)-1
 
 * PRE-LOAD OFF
-  alterparam preload = 0
-  reset
+* The pre-load's source is altered, not its parameter: a reset of this deck crashed ngspice
+* once the leaf cells called lean device copies.
+  alter @vpreload[dc] = 0
   op
   let gate_0 = v(xreg.gate)
   alter @v.xreg.vloop[acmag] = 1

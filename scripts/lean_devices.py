@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Lean copies of the kit's FET subcircuits, holding only the size bins that the given netlists use,
+and copies of those netlists that call them.
+
+Each kit FET subcircuit carries every size bin (48 for nfet_01v8), and an expanded instance keeps about
+770 KB of cards that ngspice then drops, so a whole-macro run held 2.06 GB. A copy with the kit's own text
+for the bins in use is picked the same way by ngspice and gives the same output (simulation-cost note)."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+PREFIX = "sky130_fd_pr__"
+DEVICE = re.compile(rf"\b({PREFIX}[np]fet_\w+)\b", re.I)
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(u|)$", re.I)
+
+
+def lean_name(device, prefix="lean_"):
+    return prefix + device[len(PREFIX):]
+
+
+def logical_lines(text):
+    """Netlist lines with their '+' continuations joined."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def size(value, name, line):
+    """A W or L as written by xschem (0.84) or by the kit's cell netlists (840000u), in um."""
+    found = NUMBER.match(value)
+    if not found:
+        raise SystemExit(f"lean_devices: cannot read {name}={value} in: {line.strip()}")
+    number = float(found[1])
+    return number * 1e-6 if found[2] else number
+
+
+def device_sizes(netlists):
+    """For every device that the netlists call, its instances' sizes in um, each as (W, L) and per finger."""
+    sizes = {}
+    for path in netlists:
+        for line in logical_lines(Path(path).read_text()):
+            if not line[:1].lower() == "x":
+                continue
+            device = DEVICE.search(line)
+            if not device:
+                continue
+            params = dict((key.lower(), value) for key, value in re.findall(r"\b(\w+)\s*=\s*('[^']*'|\S+)", line))
+            if "w" not in params or "l" not in params:
+                raise SystemExit(f"lean_devices: no W or L in: {line.strip()}")
+            width, length = size(params["w"], "W", line), size(params["l"], "L", line)
+            fingers = int(params.get("nf", "1")) if params.get("nf", "1").isdigit() else 1
+            sizes.setdefault(device[1].lower(), set()).add(((width, length), (width / fingers, length)))
+    return sizes
+
+
+def bound(card, key):
+    return float(re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", " ".join(card))[1])
+
+
+def lean_copy(models, device, sizes, prefix="lean_"):
+    """The kit's subcircuit text for one device, renamed, with only the bins that hold a size in use."""
+    start = next((index for index, line in enumerate(models) if re.match(rf"\.subckt\s+{device}\s", line, re.I)), None)
+    if start is None:
+        raise SystemExit(f"lean_devices: {device} is not in the model file")
+    end = next(index for index in range(start, len(models)) if models[index].startswith(".ends"))
+    head, bins, current = [], [], None
+    for line in models[start:end]:
+        if line.startswith(".model"):
+            current = [line]
+            bins.append(current)
+        elif current is not None and (line.startswith("+") or line.startswith("*") or not line.strip()):
+            current.append(line)
+        else:
+            current = None
+            head.append(line)
+
+    # Limits are taken as closed, so a size on a bin edge keeps both neighbours and ngspice still picks.
+    def holds(card, width, length):
+        return (bound(card, "lmin") * (1 - 1e-9) <= length * 1e-6 <= bound(card, "lmax") * (1 + 1e-9) and
+                bound(card, "wmin") * (1 - 1e-9) <= width * 1e-6 <= bound(card, "wmax") * (1 + 1e-9))
+
+    kept = [card for card in bins if any(holds(card, *size) for instance in sizes for size in instance)]
+    missing = [instance[0] for instance in sizes if not any(holds(card, *size) for card in bins for size in instance)]
+    if missing:
+        raise SystemExit(f"lean_devices: no bin of {device} holds W, L = {sorted(missing)}")
+    # The bins' model name takes the prefix too: with one model name in several subcircuits, ngspice
+    # crashed when a deck's control block reset the circuit (pm bench at tt).
+    model = re.search(r"^M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", "\n".join(head), re.M)[1]
+    rename = re.compile(rf"(?<![\w.]){model}(?=[.\s]|$)")
+    head[0] = re.sub(device, lean_name(device, prefix), head[0], count=1, flags=re.I)
+    body = head + [line for card in kept for line in card] + [models[end]]
+    return [rename.sub(prefix + model, line) if not line.startswith("*") else line for line in body]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--models", required=True, help="the kit's models_fet.spice that the sign-off's header includes")
+    parser.add_argument("--out", required=True, help="folder for the netlist copies")
+    parser.add_argument("netlists", nargs="+")
+    args = parser.parse_args(argv)
+
+    # Each netlist carries its own copies under its own prefix, so no two files define one name
+    # with different bins, and the sign-off finds every subcircuit that a cell calls in its file.
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    models = Path(args.models).read_text().split("\n")
+    for path in map(Path, args.netlists):
+        sizes = device_sizes([path])
+        prefix = f"{path.stem}__"
+        text = path.read_text()
+        for device in sizes:
+            text = re.sub(rf"(?im)^([x+].*?\s){device}(?=\s|$)", lambda found: found[1] + lean_name(device, prefix), text)
+        copies = [line for device in sorted(sizes) for line in lean_copy(models, device, sizes[device], prefix)]
+        (out / path.name).write_text(text.rstrip("\n") + "\n\n* Lean copies of the kit's FET subcircuits from "
+                                     f"{args.models}, written by scripts/lean_devices.py\n" + "\n".join(copies) + "\n")
+
+
+if __name__ == "__main__":
+    main()
