@@ -55,7 +55,7 @@ def lean_kit_cells(folder, netlist):
 
 def simulate(folder, name, includes, parameters=()):
     deck = folder / f"{name}.sp"
-    lines = [f"* SACRA ramp current, {name} run"]
+    lines = [f"* SACRA {Path(sys.argv[0]).stem} bench, {name} run"]
     lines += [f'.include "{path}"' for path in [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], *includes]]
     lines += [f".param {key}={value}" for key, value in parameters]
     deck.write_text("\n".join(lines + [".end"]) + "\n")
@@ -64,7 +64,7 @@ def simulate(folder, name, includes, parameters=()):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     trouble = TROUBLE.findall(log.read_text())
     if done.returncode or trouble:
-        sys.exit(f"current: the {name} run failed (exit {done.returncode}), see {log}")
+        sys.exit(f"{Path(sys.argv[0]).stem}: the {name} run failed (exit {done.returncode}), see {log}")
 
 
 def first_edge(table, node, falling=False):

@@ -38,6 +38,9 @@ ARRANGEMENTS = {
     "ctrl_host_remanence": ("sacra_ctrl_host_view",
                             [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
                              ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
+    "ctrl_host_idle": ("sacra_ctrl_host_view",
+                       [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
+                        ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
     # The host alone, beside the controller as kit cells, whose clock is analog.
     "host": ("sacra_host_view",
              [("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS)], True),

@@ -11,7 +11,7 @@ module sacra_host (
 
   // Checkerboard: power up, write the pattern, read it, write the inverse, read it.
   // Remanence: power up, write the pattern, power down, power up, write the inverse,
-  // reset in HOLD, power up. Readout: power up and stay in HOLD.
+  // reset in HOLD, power up. Readout: power up and stay in HOLD. Idle: never start.
   typedef enum logic [2:0] {WAIT_OFF, START, READOUT, WRITE, READ, RELEASE, RESET, IDLE} step_t;
 
   step_t step;
@@ -40,7 +40,11 @@ module sacra_host (
         seen_busy <= seen_busy || busy;
         if (seen_busy && !busy) begin
           count <= count + 1;
+`ifdef IDLE
+          if (count == 7'd3) step <= IDLE;
+`else
           if (count == 7'd3) step <= START;
+`endif
         end
       end
       START: begin
