@@ -185,3 +185,23 @@ Runs from the lock and the project's own rows (the own rows add no runs), the fa
 The agreement estimate assumes two whole-macro power-ups a run (one for each temperature), each about 2.5 min at tt if the power-up state is read from the cell nodes as in the uniqueness bench, or about 7.5 min if it is read out through the controller, and a factor of 1.3 over the corners (powerup's mean over its ten runs against tt). The model estimate assumes nine single-bitcell ramps (three temperatures, three ramp times) of about the cost of a ramp10 to ramp90 run for each corner it needs.
 
 The count stays far above the budget of 200 CPU-min: 547 CPU-min for the benches built, 610 to 800 with the two still to come, and checker, remanence, adaptive, the current bench and the slow corners of powerup each run longer than 20 min. Lean device copies in every deck would take about a sixth to two fifths off (by the pairs above), which leaves about 440 CPU-min for the benches built. The accesses are the bulk: one CI run holds 47 blocks of 64 accesses (five in each of the five checker runs, five in each remanence run, one in each powerup and adaptive run), each about 4 min at tt and up to twice that at the slow corners. Bringing the sign-off under 200 CPU-min needs a cheaper access (fewer rejected steps and iterations at the controller's output edges) or fewer access blocks, and neither was found in the bench-side settings tried here.
+
+## Lean device copies in every deck
+
+The build now writes each leaf netlist into `build/lean` with the kit's FET subcircuits appended under the cell's own prefix (for example `sacra_bitcell__nfet_01v8`), holding only the size bins that the cell uses and the kit's text for them (`scripts/lean_devices.py`). The model file is the kit's `models_fet.spice`, which the sign-off's header names at all five corners, so the copies follow every corner through its parameters. Each file carries its own copies because the sign-off looks for every subcircuit that a cell calls in that cell's file, and the bins' model name takes the prefix too: with one model name in several subcircuits, ngspice crashed (exit -11) when the pm deck's control block reset the circuit. The pm deck now alters the pre-load source instead of resetting, which gives the same figures.
+
+Runs with and without the copies, tt, schematic, one after the other on the loaded machine (development runs of commit 2bf547a):
+
+| Deck | Kit subcircuits | Lean copies | Output |
+|---|---|---|---|
+| ramp10 | not timed | 28.6 s | every figure identical |
+| pm, four points | - | - | phase_margin_deg 59.371, 64.691, 55.212 and 70.012, identical |
+| amp_cm | 108 s | 104 s | gain_db 73.079, identical |
+| vfinal, no mismatch | - | - | vpuf_v 1.5011, identical |
+| powerup, no mismatch | 316 s, 7151 time points, 2.06 GB | 277 s, 7151 time points, 0.50 GB | readout file identical |
+
+With mismatch the copies give another draw for the same seed, since the order in which the expansion calls the random generator changes. The draw keeps the kit's statistics: over the 256 cells of vfinal sample 1 the pull-down's delvto had a standard deviation of 26.5 mV with the copies and 24.1 mV without (the kit's expression gives 24.3 mV at 0.84/0.15), the access device's 57.8 and 56.7 mV, the pull-up's 23.2 and 25.5 mV.
+
+## Sleep bench as two runs
+
+The sleep bench ran the whole macro with the controller as kit cells, 8 us at a 2 ns step limit and 0.1 fC, and took 30.3 min in the CI run of 7fc5d8b. It now runs as the ramp current does: the macro with the controller co-simulated and an idle host, then the controller as kit cells alone through the same reset and erase, and it adds the two supplies over the largest 1 us mean between 6 and 8 us. At ff_hot (development run of commit b582a17, schematic, lean copies): the analog run took 23 s (796 time points) and the logic run 280 s (7099 time points, 1604 rejected, 39866 iterations), 4.9 min in all. It read supply_ua 0.5203 (macro 0.1107, kit-cell controller 0.3261) and erase_us 3.1459, with the kit-cell controller 16 ns ahead of the co-simulated one, against 0.4224 uA and 3.126 us in the whole-macro deck. The analog run first read 136.5 uA, from sense-amplifier latches held at balance (design note: Sense-amplifier output latches held at balance in the sleep bench).
