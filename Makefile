@@ -10,11 +10,11 @@ BENCH ?= ramp10
 CORNER ?= tt
 CONFIG ?= signoff/sacra.toml
 
-.PHONY: all build netlists views symbols test sim signoff long plots clean
+.PHONY: all build netlists views layout symbols test sim signoff long plots clean
 
 all: build
 
-build: netlists views gates
+build: netlists views gates layout
 
 include scripts/logic.mk
 
@@ -29,6 +29,21 @@ build/xschem/%.spice: xschem/%.sch
 # Symbols are written by xschem's own make_sym.awk and then committed.
 symbols:
 	for cell in $(CELLS); do awk -f $$(dirname $$(readlink -f $$(command -v xschem)))/../share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch >/dev/null; done
+
+# LAYOUT
+# The drawn regulator core, written by Magic as .mag and GDS; neither is committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sacra_regulator.gds
+
+build/layout/sacra_regulator.gds: layout/sacra_regulator.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/magic.log 2>&1
+	@grep -q 'LAYOUT WRITTEN' $(@D)/magic.log || { tail $(@D)/magic.log; rm -f $@; exit 1; }
+
+# The picture of the layout in doc/, from KLayout's Python module.
+doc/sacra_regulator.png: build/layout/sacra_regulator.gds
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('$<'); view.max_hier(); view.zoom_fit(); view.save_image('$@', 800, 880)"
 
 # TESTS AND SIGN-OFF
 test:

@@ -2,6 +2,7 @@
 .include ../spice/sacra_macro.sp
 .include ../spice/sacra_analog.sp
 .include ../spice/sacra_regulator.sp
+.include ../spice/sacra_regulator_wires.inc
 .include ../spice/sacra_array.sp
 .include ../spice/sacra_column.sp
 .include ../build/cosim/ctrl_host_readout.inc

@@ -1,7 +1,7 @@
 * SACRA supply current during the 10 us ramp, macro with the controller co-simulated
 .include ../spice/sacra_macro.sp
 .include ../spice/sacra_analog.sp
-.include ../spice/sacra_regulator.sp
+.include ../spice/sacra_regulator_wires.inc
 .include ../spice/sacra_array.sp
 .include ../spice/sacra_column.sp
 .include clock_logic.inc

@@ -2,7 +2,15 @@ regulator loop gain by double injection
 
 .param vpuf=1.5 iload=0 preload=1 cell_high={vpuf}
 .include ../spice/sacra_regulator.sp
+.include ../spice/sacra_regulator_wires.inc
 .include ../spice/sacra_array.sp
+
+* The bias and the array load come from the leaf schematics here. A configuration that
+* lists them as cells simulates its own views in their place.
+.include ../build/xschem/sacra_ramp.spice
+.include ../build/xschem/sacra_bitcell.spice
+.include ../build/xschem/sacra_precharge.spice
+.include ../build/xschem/sacra_wl_driver.spice
 
 * SUPPLY AND REFERENCES
 vdd vdda 0 {vdd}
@@ -26,7 +34,7 @@ xramp ibias vref high high 0 0 0 0 0 0 0 vramp_unused ramp_done pbias vdda 0 sac
 vramp_source vramp_source 0 {0.4*vpuf}
 rramp vramp_source vramp 10k
 cramp vramp 0 19.5p
-xreg vramp vpuf high 0 preload_en pbias vdda 0 sacra_regulator
+xreg vramp vpuf high 0 preload_en pbias vdda 0 sacra_regulator_wired
 xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + high high high high high high high high high high high high high high high high
 + high high vpuf vdda 0 sacra_array
@@ -38,7 +46,7 @@ bload vpuf 0 i={iload}*min(1, max(v(vpuf), 0)/0.1)
 .include cell_nodesets.inc
 * The pass gate's hint keeps Newton off the solution with the gate at 0 V and every cell
 * metastable, which it found at ff_hot once the second stage was widened.
-.nodeset v(vpuf)={vpuf} v(xreg.vfb)={0.4*vpuf} v(xreg.gate)=0.8
+.nodeset v(vpuf)={vpuf} v(xreg.xcore.vfb)={0.4*vpuf} v(xreg.gate)=0.8
 
 * INJECTION
 iinject 0 xreg.gate dc 0 ac 0

@@ -9,7 +9,7 @@
 * RAMP, REGULATOR AND ARRAY
 * Wordline selects are held high, so every wordline stays low, and the bitlines are held at 0 V as in RAMP.
 xramp ibias vref bias_en arm run code0 code1 code2 code3 code4 code5 vramp ramp_done pbias vdda 0 sacra_ramp
-xreg vramp vpuf en clamp preload_en pbias vdda 0 sacra_regulator
+xreg vramp vpuf en clamp preload_en pbias vdda 0 sacra_regulator_wired
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + high high high high high high high high high high high high high high high high

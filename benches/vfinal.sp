@@ -3,6 +3,7 @@ final domain voltage, settled state
 .param code=45
 .func bit(x, k) {floor(x / pow(2, k)) - 2 * floor(x / pow(2, k + 1))}
 .include ../spice/sacra_regulator.sp
+.include ../spice/sacra_regulator_wires.inc
 .include ../spice/sacra_array.sp
 
 * SUPPLY AND REFERENCES
@@ -40,7 +41,7 @@ xbuf_code5 code5_in 0 0 vdda vdda code5 sky130_fd_sc_hd__buf_2
 
 * RAMP, REGULATOR AND ARRAY
 xramp ibias vref high low high code0 code1 code2 code3 code4 code5 vramp ramp_done pbias vdda 0 sacra_ramp
-xreg vramp vpuf high low low pbias vdda 0 sacra_regulator
+xreg vramp vpuf high low low pbias vdda 0 sacra_regulator_wired
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + high high high high high high high high high high high high high high high high

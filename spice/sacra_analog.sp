@@ -6,7 +6,7 @@
 
 * RAMP AND REGULATOR
 xramp ibias vref bias_en ramp_arm ramp_run code0 code1 code2 code3 code4 code5 vramp ramp_done pbias vdda vss sacra_ramp
-xreg vramp vpuf amp_en clamp preload_en pbias vdda vss sacra_regulator
+xreg vramp vpuf amp_en clamp preload_en pbias vdda vss sacra_regulator_wired
 
 * ARRAY AND COLUMN PERIPHERY
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 

@@ -53,25 +53,25 @@ C {devices/lab_pin.sym} 2340 30 0 0 {name=l26 lab=tail}
 C {devices/lab_pin.sym} 2300 0 0 0 {name=l27 lab=bias}
 C {devices/lab_pin.sym} 2340 0 0 0 {name=l28 lab=vdda}
 T {48 bias units, 1 uA tail} 2360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 0 0 0 {name=MINA L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 0 0 0 {name=MINA L=8 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2660 -30 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 2660 30 0 0 {name=l30 lab=mirror}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l31 lab=inn}
 C {devices/lab_pin.sym} 2660 0 0 0 {name=l32 lab=vdda}
-T {lvt, 4/8 for low offset} 2680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 220 0 0 {name=MIPA L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, 4/8 in four units for low offset} 2680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 220 0 0 {name=MIPA L=8 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l34 lab=stage1}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l35 lab=inp}
 C {devices/lab_pin.sym} 420 220 0 0 {name=l36 lab=vdda}
 T {well at vdda keeps the pair saturated at 0 V input} 440 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 220 0 0 {name=MLA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 220 0 0 {name=MLA L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l37 lab=mirror}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l39 lab=mirror}
 C {devices/lab_pin.sym} 740 220 0 0 {name=l40 lab=vss}
 T {lvt load, low Vgs} 760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 220 0 0 {name=MLB L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 220 0 0 {name=MLB L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l41 lab=stage1}
 C {devices/lab_pin.sym} 1060 250 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l43 lab=mirror}
@@ -94,10 +94,10 @@ C {devices/lab_pin.sym} 2000 190 0 0 {name=l53 lab=stage1}
 C {devices/lab_pin.sym} 2000 250 0 0 {name=l54 lab=comp_mid}
 C {devices/lab_pin.sym} 1980 220 0 0 {name=l55 lab=vss}
 T {20 kOhm, zero in left half plane} 2040 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 220 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 190 0 0 {name=l56 lab=comp_mid}
-C {devices/lab_pin.sym} 2320 250 0 0 {name=l57 lab=out}
-T {1.35 pF sets crossover at 2 to 7 MHz} 2360 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 220 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 190 0 0 {name=l56 lab=out}
+C {devices/lab_pin.sym} 2320 250 0 0 {name=l57 lab=comp_mid}
+T {1.8 pF puts the zero below crossover, bottom plate off the gate net} 2360 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2640 220 0 0 {name=MSR L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2660 190 0 0 {name=l58 lab=vdda}
 C {devices/lab_pin.sym} 2660 250 0 0 {name=l59 lab=sense}
