@@ -265,7 +265,7 @@ set band [top \
     [row nfet 28 $yb 8 1 {pre_gate} {pre_gate vss} pre_gate {} {28 31}] \
     [row nfetlvt 32 $yb 8 0.5 [repeat 4 stage1] {vss amp_out vss amp_out vss} stage1 {} {32 36}] \
     [row nfet 38 $yb 0.42 0.15 {en_b} {stage1 vss} en_b {} {37 40}] \
-    [row nfetlvt 41 $yb 1 4 {vss mirror mirror mirror mirror vss} \
+    [row nfetlvt 41 $yb 1.2 4 {vss mirror mirror mirror mirror vss} \
         {vss vss | mirror vss stage1 vss mirror | vss vss} mirror] \
     [row nfet 69 $yb 1 4 {aref aref} {aref vss sense} aref] \
     [row nfet 80 $yb 0.42 0.15 {en} {en_b vss} en {} {79 82}] \

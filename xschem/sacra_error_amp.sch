@@ -65,13 +65,13 @@ C {devices/lab_pin.sym} 420 250 0 0 {name=l34 lab=stage1}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l35 lab=inp}
 C {devices/lab_pin.sym} 420 220 0 0 {name=l36 lab=vdda}
 T {well at vdda keeps the pair saturated at 0 V input} 440 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 220 0 0 {name=MLA L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 220 0 0 {name=MLA L=4 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l37 lab=mirror}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l39 lab=mirror}
 C {devices/lab_pin.sym} 740 220 0 0 {name=l40 lab=vss}
-T {lvt load, low Vgs} 760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 220 0 0 {name=MLB L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt load, 1.2 um fingers: mirror at the second-stage gate voltage at fs_hot} 760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 220 0 0 {name=MLB L=4 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l41 lab=stage1}
 C {devices/lab_pin.sym} 1060 250 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l43 lab=mirror}
