@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
      - With the ramp on the non-inverting input, a rise in the feedback lowers the pass gate, so the loop runs away to a rail.
      - serious
      - The feedback drives the non-inverting input and the ramp the inverting one, because the pass device inverts.
-     - pm prints ``loop_sign`` (own row ``loop_sign``); the planted fault ``swap_amp_inputs`` must fail ``loop_phase_margin``.
+     - pm prints ``loop_sign`` (own row ``loop_sign``); the planted layout fault ``crossed_pair_gates`` must fail ``loop_sign`` (its phase margin reads about 240 deg and passes), and ``swap_amp_inputs`` must fail LVS.
    * - DR-2
      - Every ramp starts with the pass gate at vdda and both inputs at 0 V, so the amplifier slews for microseconds before the domain moves.
      - serious
@@ -106,8 +106,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-5
      - The extracted core may lose the 6 degrees of margin that the schematic has at sf_cold.
      - moderate
-     - Drawn on the development branch ``layout``: gate net short, Miller capacitor grown to 1.8 pF with its bottom plate on the amplifier side, extracted margin 56.94 deg at worst. Not in main yet, because the finger change that LVS needs raises the BIAS domain at fs_hot above 40 mV (note ``drawn-core-bias``).
-     - ``loop_phase_margin`` in the regulator's own configuration on the branch; listed as ``regulator_layout``.
+     - Gate net drawn short and the Miller capacitor's bottom plate on comp_mid. Extraction still took the margin to 44.7 deg at sf_cold, so the Miller capacitor grew to 1.8 pF (notes ``regulator-layout`` and ``extracted-phase-margin``). The finger change that LVS needs put the input pair in triode through BIAS at fs_hot, and the mirror load's wider fingers balance the first stage there (note ``drawn-core-bias``).
+     - ``loop_phase_margin`` on the extracted core, in ``signoff/sacra_regulator.toml`` and in the whole-macro configuration; ``bias_pedestal`` and ``bias_peak`` on the extracted core.
    * - FL-6
      - The review table said that the cases were worked by hand.
      - minor
@@ -126,8 +126,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-9
      - Once drawn, the core would silence the swapped-input fault, break the gain bench and fail LVS with its probe inside.
      - serious
-     - On the development branch ``layout``: devices-only cell with ``amp_out`` and ``gate`` pins, probe, join and outside loads in one include, the gain bench rebuilt around the drawn cell, and the swapped pair drawn as the layout fault, which LVS catches.
-     - ``regulator_layout`` and ``layout_fault`` in ``signoff/pending`` until the core comes to main.
+     - Devices-only cell with ``amp_out`` and ``gate`` pins; probe, join and outside loads in ``sacra_regulator_wired``, which every deck uses. The layout fault ``crossed_pair_gates`` crosses the pair's gate lines, and ``swap_amp_inputs`` now patches the LVS schematic. The gain bench drives the drawn cell, with vpuf from a source.
+     - LVS and both faults in ``signoff/sacra_regulator.toml``; ``crossed_pair_gates`` against ``loop_sign`` in the whole-macro configuration.
    * - FL-10
      - A slow pre-load release cannot be built, since the sink runs in weak inversion from a shared gate node.
      - serious

@@ -20,7 +20,7 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 Schematic figures from the CI run of commit 7fc5d8b on a clean clone (`.ci/run` with an empty HOME, 8 cores, 6 runs at a time), except where a row names another run. That run ended SIGNOFF FAIL for one reason: the sleep bench's measures, once its deck had a control block, found no vectors and row sleep_current gave no value. Commit b260bf5 measures in the control block, and the figure below is from a development run of that deck. Every other failing row of that run is in `signoff/pending`.
 
-Row ramp_current is the sum of two runs at tt (architecture, Benches): the analog supplies from the macro run with the controller co-simulated, and the logic supply from the controller's kit-cell netlist alone through the same sequence. The misses of checkerboard and powerup_readout are whole words lost when the kit latch that holds each column select drops its state in one solver step as it closes, at the macro decks' truncation tolerance of 7 (design note: Column-select latch lost its state in the solver). Every figure is from the transistor-level schematic netlists. The regulator core is drawn on a development branch but not yet in main (design note: Drawn regulator core: domain above 40 mV in BIAS at fs_hot), so no figure is extracted, and the real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
+Row ramp_current is the sum of two runs at tt (architecture, Benches): the analog supplies from the macro run with the controller co-simulated, and the logic supply from the controller's kit-cell netlist alone through the same sequence. The misses of checkerboard and powerup_readout are whole words lost when the kit latch that holds each column select drops its state in one solver step as it closes, at the macro decks' truncation tolerance of 7 (design note: Column-select latch lost its state in the solver). Every figure in the table is from the transistor-level schematic netlists of that run. The regulator core has since been drawn, and every whole-macro bench now simulates its extracted netlist. Development runs on the extracted core are in the design notes (Regulator core layout; Drawn regulator core: domain above 40 mV in BIAS at fs_hot). The real-number model is not built yet. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. Rows named by the specification come first, then the project's own rows from the design reviews. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Row ramp_current is the sum of two runs at tt (architecture, Benches): the analo
 | ramp_50us | at least 42.5, at most 57.5 us | ramp50 | 44.06 at ff_hot | 44.06 to 55.57 | met (5 runs), schematic |
 | ramp_90us | at least 76.5, at most 103.5 us | ramp90 | 79.34 at ff_hot | 79.34 to 100.03 | met (5 runs), schematic |
 | vpuf_final | at least 1.44, at most 1.56 V | vfinal | 1.526 at sf_cold sample 3 | 1.485 to 1.526 | met (50 runs), schematic |
-| loop_phase_margin | at least 45 deg | pm | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | 51.09 to 85.64 | met (20 runs), schematic; the row is stated on the extracted netlist, which is on the development branch only |
+| loop_phase_margin | at least 45 deg | pm | 51.09 at sf_cold iload=0.0001 vpuf=0.75 | 51.09 to 85.64 | met (20 runs), schematic; the row is stated on the extracted netlist, where it reads 56.64 at sf_cold iload=0.0001 vpuf=0.75 (development run of commit 74c99cd) |
 | checkerboard | at most 0 | checker | 5 at ff_hot | 0 to 5 (4 at fs_hot, tt and sf_cold, 0 at ss_cold) | missed, pending: column-select latch lost in the solver |
 | powerup_readout | at most 0 | powerup | 3 at fs_hot sample 2 | 0 to 3 (0 in the other nine runs) | missed, pending: the same latch |
 | uniqueness | at least 0.40, at most 0.60 | uniqueness | 0.523 at tt | 0.512 to 0.523 | met (2 runs), schematic |
@@ -57,7 +57,7 @@ The plot is written by `scripts/plot_ramps.py` from the vpuf records of the ramp
 
 ## Using it
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with d_cosim and Icarus support, xschem, Icarus Verilog, Yosys and the sign-off command `signoff`, which judges every row of the specification. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with d_cosim and Icarus support, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sign-off command `signoff`, which judges every row of the specification. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints.
 
 Set-up and main run:
 
@@ -78,13 +78,14 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 | Path | Contents |
 |---|---|
+| `layout/` | Magic script that draws the regulator core (error amplifier and output stage) |
 | `xschem/` | leaf cells: bit cell, precharge, wordline driver, column mux, sense amplifier, write driver, ramp generator, error amplifier, output stage |
 | `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, analog top, macro top |
 | `rtl/sacra_ctrl.sv` | controller |
 | `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host and the current bench's two runs (`current.py`) |
 | `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current |
 | `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the datasheet plot (`make plots`) |
-| `doc/` | design review table, design notes, the record of long runs and the ramp plot |
+| `doc/` | design review table, design notes, the record of long runs, the ramp plot and the regulator core's layout |
 
 ## Simulation cost
 

@@ -1,13 +1,59 @@
 # Drawn regulator core: domain above 40 mV in BIAS at fs_hot
 
-The regulator core (error amplifier and output stage) is drawn by `layout/sacra_regulator.tcl` on the development branch `layout`. There it passes its own configuration: zero DRC errors in KLayout and Magic, an LVS match, and an extracted loop phase margin of 56.94 deg at worst (sf_cold, 0.75 V, 100 uA) after the Miller capacitor grew from 1.35 to 1.8 pF.
+For LVS the amplifier's schematic had to follow the drawing, with the input pair in four 1 um fingers a side and the mirror load in two. With every whole-macro bench on the extracted core, ramp10 then read the domain at the end of BIAS as 56.3 mV at fs_hot (41.8 mV on the schematic), over the 40 mV of rows bias_pedestal and bias_peak. The other four corners read 23 to 25 mV. The ramp capacitor sat at its usual 10.1 mV pedestal, so the amplifier held its feedback input 12.4 mV above the ramp.
 
-For LVS the amplifier's schematic had to follow the drawing: the input pair in four 1 um fingers and the mirror load in two. With the branch merged and the whole macro on the extracted core, ramp10 read the domain at the end of BIAS as 56.3 mV at fs_hot against 25 mV before, over the 40 mV of rows bias_pedestal and bias_peak. The same deck on the branch's schematic read 41.8 mV. The other four corners read 23 to 25 mV, and the ramp rows held (ramp10, development runs of the merged branch).
+## Cause
 
-## Cause (not yet shown)
+We stopped the ramp10 deck at the end of BIAS (10.99 us) and printed the operating points of the pair and the load. The decks are those that `signoff sim signoff/sacra.toml ramp10` wrote on commit 84ef1bd (before) and 74c99cd (after), with their control block replaced. Pair figures are for one finger on the ramp side (MINA), where the headroom is smallest.
 
-The ramp capacitor sat at its usual 10.1 mV pedestal, so the regulator held vpuf at 2.5 times an input 12 mV higher than its own. The finger change is the only change on the branch that moves a DC figure. Narrower fingers fall in other bins of the kit's models, which moves the mirror load's threshold against the input pair's and with it the systematic offset at the slow-NMOS, hot corner. The extracted wiring adds the rest.
+| | tt sch. | tt extr. | fs_hot sch. | fs_hot extr. | fs_hot extr., fix | tt extr., fix |
+|---|---|---|---|---|---|---|
+| tail (mV) | 846.6 | 846.7 | 648.3 | 670.9 | 664.4 | 846.6 |
+| mirror (mV) | 523.6 | 523.7 | 509.0 | 525.3 | 509.2 | 510.4 |
+| stage1 (mV) | 483.5 | 483.5 | 486.1 | 501.0 | 500.5 | 483.5 |
+| stage1 less mirror (mV) | -40.1 | -40.2 | -22.9 | -24.3 | -8.7 | -26.8 |
+| pair threshold (mV) | 661.1 | 661.0 | 414.9 | 403.3 | 404.6 | 661.1 |
+| pair Vds (mV) | 322.8 | 322.9 | 139.2 | 145.5 | 155.2 | 336.1 |
+| pair vdsat (mV) | 182.9 | 183.0 | 230.4 | 257.0 | 251.0 | 182.9 |
+| pair gm/gds | 125 | 125 | 1.6 | 1.4 | 1.7 | 148 |
+| tail current (nA) | 1015 | 1015 | 822 | 1013 | 1013 | 1015 |
+| vfb less vramp (mV) | -0.97 | -0.63 | +6.58 | +12.37 | +0.93 | -0.89 |
+| vpuf (mV) | 22.2 | 23.1 | 41.8 | 56.3 | 27.7 | 22.4 |
 
-## Status
+The pair's well is at vdda, but at fs_hot the lvt PMOS threshold still falls to about 0.40 V against 0.66 V at tt. With 10 mV on its gates the tail then sits near 0.66 V, while the slow lvt NMOS load holds the mirror node at 0.51 to 0.53 V. The pair is left with about 150 mV across it against a vdsat of 230 to 260 mV, so it runs in triode with gm/gds near 2, and the first stage's gain collapses.
 
-The whole macro keeps the schematic core until the offset is mended at the drawn sizes (for example wider fingers for the mirror load or a second-stage current that balances the mirror at fs_hot). The row `regulator_layout` stays in `signoff/pending`.
+The first stage must still deliver stage1 at the second-stage driver's gate voltage (MS2, 0.5 um long), which is 24 mV below the mirror node. With a gain near 2, that imbalance reaches the input as about 12 mV, and the divider multiplies it by 2.5 at vpuf. At the other corners the pair keeps 240 mV or more across it and the same imbalance costs under 1 mV.
+
+The extracted core is worse than its schematic because the tail carries 1013 nA against 822 nA. The schematic's tail is one instance of 48 fingers (nf=48), and the extraction gives 48 single fingers. In a standalone operating point at fs, 85 C, one pfet_01v8 of W=24 L=4 nf=48 read a threshold 15 mV higher and 18% less current than 48 single 0.5/4 fingers at the same bias. At tt the two agree. The larger tail current raises both the mirror node and the pair's vdsat.
+
+## Fix
+
+In strong inversion the pair's headroom is its threshold plus the input less the mirror node, whatever the pair's size, so the mirror node would have to sit near 0.35 V for a useful gain at fs_hot. Mirror loads of 8 to 32 um fingers, 0.5 or 1 um long, bring it to 0.31 to 0.37 V. In development runs on the extracted netlist with those sizes edited in, stage1 then sat 130 to 190 mV above the mirror node and the offset changed sign: the amplifier drove amp_out up into the turn-on assist, which held vpuf at 4 mV. Stage1 cannot follow the mirror node down that far. In a standalone operating point at fs_hot, doubling the width of MS2 lowers its gate voltage by only about 40 mV, while it doubles the gate capacitance on stage1, the node whose pole already sets the extracted phase margin (design note: Phase margin lost in extraction).
+
+We therefore balance the first stage at fs_hot instead. The mirror load's fingers grow from 1 to 1.2 um (MLA and MLB W=2.4 nf=2, L=4), which lowers the mirror node by 16 mV to within 9 mV of stage1. The input error at the end of BIAS falls from 12.4 to 0.9 mV.
+
+The width is a trade with row ramp_start. The pair's low gain also sets the lag at the start of RAMP, so a domain that starts lower crosses 150 mV later. ramp10 at fs_hot, extracted, for each finger width (1.0 and 1.2 um drawn, the others with the widths edited into the extracted netlist):
+
+| Mirror finger (um) | vpuf_bias_mv | delay150_us |
+|---|---|---|
+| 1.0 | 56.28 | 1.083 |
+| 1.1 | 39.42 | 1.234 |
+| 1.15 | 32.95 | 1.317 |
+| 1.2 | 27.67 | 1.400 |
+| 1.25 | 23.38 | 1.481 |
+
+At 1.2 um the bias rows keep 12 mV and ramp_start 0.1 us.
+
+## Results
+
+ramp10 on commit 74c99cd, extracted core, `signoff sim signoff/sacra.toml ramp10 --corner C`, about 1 CPU-min a run:
+
+| Corner | vpuf_bias_mv | vpuf_bias_peak_mv | delay150_us | ramp_us |
+|---|---|---|---|---|
+| tt | 22.40 | 22.42 | 1.170 | 9.891 |
+| ss_cold | 23.38 | 23.41 | 1.180 | 11.163 |
+| ff_hot | 22.66 | 22.67 | 1.220 | 8.628 |
+| sf_cold | 24.08 | 24.09 | 1.067 | 9.989 |
+| fs_hot | 27.67 | 27.70 | 1.400 | 9.691 |
+
+The pair still runs in triode through BIAS at fs_hot, so the figure there rests on the balance between stage1 and the mirror node. Near the balance the domain moves by 1 to 2 mV for each mV between the two nodes. The BIAS rows are judged without mismatch.

@@ -21,3 +21,5 @@ Most of the loss comes from the first stage's output. With the zero resistor in 
 The compensation was mended, not the limit. A larger Miller capacitor moves the zero (RZ CC) further below crossover, where its phase lead is larger, and lowers the crossover less. CC is now 30 x 30 um (1.8 pF): at the failing point the extracted core read 56.35 deg in a development rerun, with the crossover at 5.56 MHz instead of 6.38. The stage1 line was also moved to the top of the bus stack, with a gap below it.
 
 A larger CC slows the amplifier's slewing (1 uA tail into 1.8 pF), so the ramp rows of the whole macro (ramp_start, the lag figures of ramp10) must be run again with it.
+
+With the core extracted on commit 74c99cd, ramp_start reads 1.07 to 1.40 us over the five corners, the longest at fs_hot (design note: Drawn regulator core: domain above 40 mV in BIAS at fs_hot).

@@ -14,7 +14,7 @@ From the bottom up:
 
 Matching:
 - The input pair is common-centroid, ABBA over BAAB, four 1/8 um units a side, with one dummy at each end of both rows. The bottom row's gates reach a bar below the diffusion, the middle ones a bar above it.
-- The mirror load is ABBA, two 1/4 um units a side, with dummies at both ends.
+- The mirror load is ABBA, two 1.2/4 um units a side, with dummies at both ends.
 - The divider units are interleaved as R0 R3 R1 R4 R2 (R0 to R2 above vfb, R3 and R4 below it) between two dummies.
 - Dummies have every terminal on vdda or vss, so LVS drops them.
 
@@ -27,7 +27,7 @@ Every device keeps its schematic size. Where the drawing needed a different spli
 | Device | Schematic before | Drawn and now in the schematic | Reason |
 |---|---|---|---|
 | MINA, MIPA | W=4 L=8 nf=1 | W=4 L=8 nf=4 | four units a side for the common centroid |
-| MLA, MLB | W=2 L=4 nf=1 | W=2 L=4 nf=2 | two units a side |
+| MLA, MLB | W=2 L=4 nf=1 | W=2.4 L=4 nf=2 | two units a side, 1.2 um wide so that the mirror node meets stage1 at fs_hot (design note: Drawn regulator core: domain above 40 mV in BIAS at fs_hot) |
 | RZ | W=1 L=60 | four units W=1 L=15 in series (schematic unchanged) | a 60 um body does not fit the band; LVS merges series resistors |
 | CC | W=26 L=26, top plate on comp_mid | W=30 L=30, top plate on out | phase margin (design note: Phase margin lost in extraction); bottom plate off the gate net (design review FL-5) |
 
