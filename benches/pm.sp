@@ -46,7 +46,7 @@ bload vpuf 0 i={iload}*min(1, max(v(vpuf), 0)/0.1)
 .include cell_nodesets.inc
 * The pass gate's hint keeps Newton off the solution with the gate at 0 V and every cell
 * metastable, which it found at ff_hot once the second stage was widened.
-.nodeset v(vpuf)={vpuf} v(xreg.xcore.vfb)={0.4*vpuf} v(xreg.gate)=0.8
+.nodeset v(vpuf)={vpuf} v(xreg.xregulator.vfb)={0.4*vpuf} v(xreg.gate)=0.8
 
 * INJECTION
 iinject 0 xreg.gate dc 0 ac 0
