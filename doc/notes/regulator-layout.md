@@ -35,31 +35,35 @@ The finger split moved the phase margin by 0.3 deg at sf_cold, 0.75 V, 100 uA (5
 
 ## Phase margin
 
-loop_phase_margin (the lower of the pre-load on and off) on commit 6c456a3, with CC at 1.8 pF: the extracted core from the sign-off run of `signoff/sacra_regulator.toml`, and the schematic from `signoff sim signoff/sacra_regulator.toml pm --schematic`. The specification asks for 45 deg; the core loses 0.4 to 9.0 deg in extraction and keeps at least 56.9.
+loop_phase_margin (the lower of the pre-load on and off) on commit f590b8d, with CC at 1.8 pF and the mirror load in 1.2 um fingers: the extracted core from the sign-off run of `signoff/sacra_regulator.toml` (SIGNOFF PASS, about 1.2 CPU-min a point), and the schematic from `signoff sim signoff/sacra_regulator.toml pm --schematic --corner C`. The specification asks for 45 deg. The core loses 0.3 to 8.7 deg in extraction and keeps at least 56.64 deg.
 
 | Corner | vpuf | iload | Schematic (deg) | Extracted (deg) |
 |---|---|---|---|---|
-| tt | 0.75 V | 0 | 67.48 | 62.65 |
-| tt | 1.5 V | 0 | 72.96 | 68.19 |
-| tt | 0.75 V | 100 uA | 67.59 | 62.86 |
-| tt | 1.5 V | 100 uA | 79.97 | 75.20 |
-| ss_cold | 0.75 V | 0 | 71.13 | 64.95 |
-| ss_cold | 1.5 V | 0 | 79.19 | 74.90 |
-| ss_cold | 0.75 V | 100 uA | 65.71 | 60.52 |
-| ss_cold | 1.5 V | 100 uA | 92.58 | 87.63 |
-| ff_hot | 0.75 V | 0 | 65.51 | 60.94 |
-| ff_hot | 1.5 V | 0 | 68.98 | 64.61 |
-| ff_hot | 0.75 V | 100 uA | 65.06 | 60.64 |
-| ff_hot | 1.5 V | 100 uA | 72.81 | 68.57 |
-| sf_cold | 0.75 V | 0 | 68.05 | 59.06 |
-| sf_cold | 1.5 V | 0 | 75.97 | 68.94 |
-| sf_cold | 0.75 V | 100 uA | 62.72 | 56.94 |
-| sf_cold | 1.5 V | 100 uA | 88.92 | 81.24 |
-| fs_hot | 0.75 V | 0 | 68.54 | 64.06 |
-| fs_hot | 1.5 V | 0 | 80.69 | 79.04 |
-| fs_hot | 0.75 V | 100 uA | 68.81 | 64.94 |
-| fs_hot | 1.5 V | 100 uA | 89.34 | 88.97 |
+| tt | 0.75 V | 0 | 66.97 | 62.33 |
+| tt | 1.5 V | 0 | 72.42 | 67.86 |
+| tt | 0.75 V | 100 uA | 66.82 | 62.54 |
+| tt | 1.5 V | 100 uA | 79.36 | 74.83 |
+| ss_cold | 0.75 V | 0 | 70.55 | 64.62 |
+| ss_cold | 1.5 V | 0 | 78.69 | 74.56 |
+| ss_cold | 0.75 V | 100 uA | 65.00 | 60.33 |
+| ss_cold | 1.5 V | 100 uA | 92.09 | 87.31 |
+| ff_hot | 0.75 V | 0 | 64.97 | 60.62 |
+| ff_hot | 1.5 V | 0 | 68.42 | 64.28 |
+| ff_hot | 0.75 V | 100 uA | 64.32 | 60.24 |
+| ff_hot | 1.5 V | 100 uA | 72.13 | 68.16 |
+| sf_cold | 0.75 V | 0 | 67.44 | 58.70 |
+| sf_cold | 1.5 V | 0 | 75.45 | 68.59 |
+| sf_cold | 0.75 V | 100 uA | 61.99 | 56.64 |
+| sf_cold | 1.5 V | 100 uA | 88.29 | 80.84 |
+| fs_hot | 0.75 V | 0 | 68.05 | 63.75 |
+| fs_hot | 1.5 V | 0 | 80.27 | 78.73 |
+| fs_hot | 0.75 V | 100 uA | 68.09 | 64.55 |
+| fs_hot | 1.5 V | 100 uA | 89.07 | 88.77 |
 
 ## Links and wire loads
 
 The cell's schematic (`spice/sacra_regulator.sp`) holds the two leaves only. `spice/sacra_regulator_wires.inc` defines `sacra_regulator_wired`, which every deck instantiates: the core, the zero-volt source `vloop` from amp_out to gate where pm breaks the loop, the 60 fF gate link and the 250 fF vpuf route to the array. The 20 fF estimate on vfb was dropped, since vfb now lies inside the drawn cell; with the divider's 6.8 kOhm its pole was above 1 GHz.
+
+The core's instance in the wrapper is named `xregulator`. The sign-off rewrites every probe path that passes through the instance name of a drawn cell into the extracted cell's flat net names, and with the core named `xcore`, the name of the macro's instance in the host decks, powerup lost its cell probes (`xcore.xanalog.xarr...`) and its post found no cell columns.
+
+LVS compares the drawn cell with `spice/sacra_regulator.sp` and the two xschem netlists `build/xschem/sacra_error_amp.spice` and `build/xschem/sacra_output_stage.spice`, the same list in both configurations. These must keep the kit's device names.
