@@ -185,3 +185,21 @@ Runs from the lock and the project's own rows (the own rows add no runs), the fa
 The agreement estimate assumes two whole-macro power-ups a run (one for each temperature), each about 2.5 min at tt if the power-up state is read from the cell nodes as in the uniqueness bench, or about 7.5 min if it is read out through the controller, and a factor of 1.3 over the corners (powerup's mean over its ten runs against tt). The model estimate assumes nine single-bitcell ramps (three temperatures, three ramp times) of about the cost of a ramp10 to ramp90 run for each corner it needs.
 
 The count stays far above the budget of 200 CPU-min: 547 CPU-min for the benches built, 610 to 800 with the two still to come, and checker, remanence, adaptive, the current bench and the slow corners of powerup each run longer than 20 min. Lean device copies in every deck would take about a sixth to two fifths off (by the pairs above), which leaves about 440 CPU-min for the benches built. The accesses are the bulk: one CI run holds 47 blocks of 64 accesses (five in each of the five checker runs, five in each remanence run, one in each powerup and adaptive run), each about 4 min at tt and up to twice that at the slow corners. Bringing the sign-off under 200 CPU-min needs a cheaper access (fewer rejected steps and iterations at the controller's output edges) or fewer access blocks, and neither was found in the bench-side settings tried here.
+
+## The extracted regulator core
+
+Every whole-macro bench now simulates the extracted core, about 420 devices and their wiring capacitors in place of the two leaves' 40 multi-finger devices. Development runs through `signoff sim` on commits 74c99cd to d7e9af6 took the CPU times below (user and system time of the command, divided by its runs). The machine was shared with other sessions at a load of 9 to 14 on 8 cores, which inflates CPU time somewhat, so the figures are upper bounds. The schematic column is the minutes a run of the CI run of 7fc5d8b.
+
+| Bench | Corner | Runs | CPU-min a run, extracted | Minutes a run, schematic |
+|---|---|---|---|---|
+| ramp10 | tt, ss_cold, sf_cold, fs_hot | 4 | 1.0 | 0.7 to 0.8 |
+| ramp10 | ff_hot | 1 | 0.8 | 0.7 to 0.8 |
+| ramp50 | tt, ff_hot | 2 | 0.9 to 1.1 | 0.6 to 0.8 |
+| pm | tt, fs_hot | 8 | 0.8 to 0.9 | 0.5 to 1.1 |
+| pm | sf_cold | 4 | 1.7 | 0.5 to 1.1 |
+| vfinal | tt, sf_cold | 20 | 0.9 to 1.0 | 0.2 to 0.8 |
+| amp_cm | tt | 1 | 3.4 | 2.3 |
+| amp_cm | sf_cold | 1 | 6.6 | 2.3 |
+| powerup | tt, 2 samples | 2 | 7.3 | 5.3 to 5.6 |
+
+The short benches and powerup cost about a third more a run, and amp_cm up to about three times as much at sf_cold. The sign-off run of `signoff/sacra_regulator.toml` (20 pm points on the extracted core, DRC, LVS and two faults) took 23.6 CPU-min.
