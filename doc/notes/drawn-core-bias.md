@@ -22,9 +22,9 @@ We stopped the ramp10 deck at the end of BIAS (10.99 us) and printed the operati
 
 The pair's well is at vdda, but at fs_hot the lvt PMOS threshold still falls to about 0.40 V against 0.66 V at tt. With 10 mV on its gates the tail then sits near 0.66 V, while the slow lvt NMOS load holds the mirror node at 0.51 to 0.53 V. The pair is left with about 150 mV across it against a vdsat of 230 to 260 mV, so it runs in triode with gm/gds near 2, and the first stage's gain collapses.
 
-The first stage must still deliver stage1 at the second-stage driver's gate voltage (MS2, 0.5 um long), which is 24 mV below the mirror node. With a gain near 2, that imbalance reaches the input as about 12 mV, and the divider multiplies it by 2.5 at vpuf. At the other corners the pair keeps 240 mV or more across it and the same imbalance costs under 1 mV.
+The first stage must still deliver stage1 at the second-stage driver's gate voltage (MS2, 0.5 um long), which is 24 mV below the mirror node. With a gain near 2, that imbalance reaches the input as about 12 mV, and the divider multiplies it by 2.5 at vpuf. At the other corners the pair keeps 240 mV or more across it and the imbalance costs about 1 mV or less.
 
-The extracted core is worse than its schematic because the tail carries 1013 nA against 822 nA. The schematic's tail is one instance of 48 fingers (nf=48), and the extraction gives 48 single fingers. In a standalone operating point at fs, 85 C, one pfet_01v8 of W=24 L=4 nf=48 read a threshold 15 mV higher and 18% less current than 48 single 0.5/4 fingers at the same bias. At tt the two agree. The larger tail current raises both the mirror node and the pair's vdsat.
+The extracted core is worse than its schematic because the tail carries 1013 nA against 822 nA. The schematic's tail is one instance of 48 fingers (nf=48), and the extraction gives 48 single fingers. In a standalone operating point at fs, 85 C, one pfet_01v8 of W=24 L=4 nf=48 read a threshold 15 mV higher and 18% less current than 48 single 0.5/4 fingers at the same bias. At tt the schematic and extracted tails both carry 1015 nA. The larger tail current raises both the mirror node and the pair's vdsat.
 
 ## Fix
 
