@@ -57,3 +57,15 @@ ramp10 on commit 74c99cd, extracted core, `signoff sim signoff/sacra.toml ramp10
 | fs_hot | 27.67 | 27.70 | 1.400 | 9.691 |
 
 The pair still runs in triode through BIAS at fs_hot, so the figure there rests on the balance between stage1 and the mirror node. Near the balance the domain moves by 1 to 2 mV for each mV between the two nodes. The BIAS rows are judged without mismatch.
+
+The other rows that the amplifier bears on, also on the extracted core (development runs of `signoff sim signoff/sacra.toml BENCH --corner C` on commits 74c99cd to d7e9af6, the same circuit):
+
+| Row | Bench, corner | Figure | Limit |
+|---|---|---|---|
+| ramp_50us | ramp50, tt and ff_hot | 49.71 and 44.12 us | 42.5 to 57.5 us |
+| ramp_90us | ramp90, tt and ff_hot | 89.49 and 79.44 us | 76.5 to 103.5 us |
+| vpuf_final | vfinal, 10 samples each at tt and sf_cold | 1.4753 to 1.5145 V (least at tt sample 5) | 1.44 to 1.56 V |
+| loop_phase_margin | pm, tt, sf_cold and fs_hot | 62.38, 56.64 and 63.75 deg | at least 45 deg |
+| amp_gain | amp_cm, tt and sf_cold | 72.56 and 72.43 dB | at least 40 dB |
+| powerup_readout | powerup, 2 samples at tt | 0 and 0 bits | 0 |
+| domain_peak | powerup, 2 samples at tt | 1.5294 and 1.4597 V | at most 1.56 V |
