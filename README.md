@@ -78,9 +78,9 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 | Path | Contents |
 |---|---|
-| `layout/` | Magic script that draws the regulator core (error amplifier and output stage) |
+| `layout/` | Magic script that draws the regulator core, error amplifier and output stage (`make layout`) |
 | `xschem/` | leaf cells: bit cell, precharge, wordline driver, column mux, sense amplifier, write driver, ramp generator, error amplifier, output stage |
-| `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, analog top, macro top |
+| `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, its links and wire loads, analog top, macro top |
 | `rtl/sacra_ctrl.sv` | controller |
 | `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host and the current bench's two runs (`current.py`) |
 | `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current |
