@@ -66,6 +66,7 @@ The other rows that the amplifier bears on, also on the extracted core (developm
 | ramp_90us | ramp90, tt and ff_hot | 89.49 and 79.44 us | 76.5 to 103.5 us |
 | vpuf_final | vfinal, 10 samples each at tt and sf_cold | 1.4753 to 1.5145 V (least at tt sample 5) | 1.44 to 1.56 V |
 | loop_phase_margin | pm, tt, sf_cold and fs_hot | 62.38, 56.64 and 63.75 deg | at least 45 deg |
-| amp_gain | amp_cm, tt and sf_cold | 72.56 and 72.43 dB | at least 40 dB |
+| amp_gain | amp_cm, tt, sf_cold and ss_cold | 72.56, 72.43 and 72.51 dB | at least 40 dB |
+| uniqueness | uniqueness, 2 samples at tt | 0.5039 and 0.5078 | 0.40 to 0.60 |
 | powerup_readout | powerup, 2 samples at tt | 0 and 0 bits | 0 |
 | domain_peak | powerup, 2 samples at tt | 1.5294 and 1.4597 V | at most 1.56 V |

@@ -199,9 +199,10 @@ Every whole-macro bench now simulates the extracted core, about 420 devices and 
 | pm | sf_cold | 4 | 1.7 | 0.5 to 1.1 |
 | vfinal | tt, sf_cold | 20 | 0.9 to 1.0 | 0.2 to 0.8 |
 | amp_cm | tt | 1 | 3.4 | 2.3 |
-| amp_cm | sf_cold | 1 | 6.6 | 2.3 |
+| amp_cm | sf_cold, ss_cold | 2 | 6.1 to 6.6 | 2.3 |
+| uniqueness | tt, 2 samples | 2 | 1.7 | 1.4 to 1.5 |
 | powerup | tt, 2 samples | 2 | 7.3 | 5.3 to 5.6 |
 
-The short benches and powerup cost about a third more a run, and amp_cm up to about three times as much at sf_cold. The sign-off run of `signoff/sacra_regulator.toml` (20 pm points on the extracted core, DRC, LVS and two faults) took 23.6 CPU-min.
+The short benches and powerup cost about a third more a run, and amp_cm up to about three times as much at the cold corners. The sign-off run of `signoff/sacra_regulator.toml` (20 pm points on the extracted core, DRC, LVS and two faults) took 23.6 CPU-min.
 
 The extracted netlist calls the kit's own FET subcircuits, about 420 instances that each carry every size bin, so the core also adds memory. ramp10 at tt on commit d7e9af6, one run at a time: 2.01 GB peak and 0.91 CPU-min with the extracted core, against 1.70 GB and 0.74 CPU-min with `--schematic`.
