@@ -58,7 +58,7 @@ ramp10 on commit 74c99cd, extracted core, `signoff sim signoff/sacra.toml ramp10
 
 The pair still runs in triode through BIAS at fs_hot, so the figure there rests on the balance between stage1 and the mirror node. Near the balance the domain moves by 1 to 2 mV for each mV between the two nodes. The BIAS rows are judged without mismatch.
 
-The other rows that the amplifier bears on, also on the extracted core (development runs of `signoff sim signoff/sacra.toml BENCH --corner C` on commits 74c99cd to d7e9af6, the same circuit):
+The other whole-macro rows that were run on the extracted core (development runs of `signoff sim signoff/sacra.toml BENCH --corner C` on commits 74c99cd to d7e9af6, the same circuit):
 
 | Row | Bench, corner | Figure | Limit |
 |---|---|---|---|
@@ -68,5 +68,6 @@ The other rows that the amplifier bears on, also on the extracted core (developm
 | loop_phase_margin | pm, tt, sf_cold and fs_hot | 62.38, 56.64 and 63.75 deg | at least 45 deg |
 | amp_gain | amp_cm, tt, sf_cold and ss_cold | 72.56, 72.43 and 72.51 dB | at least 40 dB |
 | uniqueness | uniqueness, 2 samples at tt | 0.5039 and 0.5078 | 0.40 to 0.60 |
+| sleep_current | sleep, ff_hot (the single-run deck of this branch) | 0.4306 uA (vdda 0.1065, vccd 0.3241) | at most 2 uA |
 | powerup_readout | powerup, 2 samples at tt | 0 and 0 bits | 0 |
 | domain_peak | powerup, 2 samples at tt | 1.5294 and 1.4597 V | at most 1.56 V |

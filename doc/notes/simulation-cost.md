@@ -202,6 +202,7 @@ Every whole-macro bench now simulates the extracted core, about 420 devices and 
 | amp_cm | sf_cold, ss_cold | 2 | 6.1 to 6.6 | 2.3 |
 | uniqueness | tt, 2 samples | 2 | 1.7 | 1.4 to 1.5 |
 | powerup | tt, 2 samples | 2 | 7.3 | 5.3 to 5.6 |
+| sleep, one run | ff_hot | 1 | 17.3 | 30.3 |
 
 The short benches and powerup cost about a third more a run, and amp_cm up to about three times as much at the cold corners. The sign-off run of `signoff/sacra_regulator.toml` (20 pm points on the extracted core, DRC, LVS and two faults) took 23.6 CPU-min.
 
