@@ -58,7 +58,7 @@ ramp10 on commit 74c99cd, extracted core, `signoff sim signoff/sacra.toml ramp10
 
 The pair still runs in triode through BIAS at fs_hot, so the figure there rests on the balance between stage1 and the mirror node. Near the balance the domain moves by 1 to 2 mV for each mV between the two nodes. The BIAS rows are judged without mismatch.
 
-The other whole-macro rows that were run on the extracted core (development runs of `signoff sim signoff/sacra.toml BENCH --corner C` on commits 74c99cd to d7e9af6, the same circuit):
+The other whole-macro rows that were run on the extracted core (development runs of `signoff sim signoff/sacra.toml BENCH --corner C` on commit 74c99cd and the later commits of this branch, which change no circuit):
 
 | Row | Bench, corner | Figure | Limit |
 |---|---|---|---|

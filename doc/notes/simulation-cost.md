@@ -188,7 +188,7 @@ The count stays far above the budget of 200 CPU-min: 547 CPU-min for the benches
 
 ## The extracted regulator core
 
-Every whole-macro bench now simulates the extracted core, about 420 devices and their wiring capacitors in place of the two leaves' 40 multi-finger devices. Development runs through `signoff sim` on commits 74c99cd to d7e9af6 took the CPU times below (user and system time of the command, divided by its runs). The machine was shared with other sessions at a load of 9 to 14 on 8 cores, which inflates CPU time somewhat, so the figures are upper bounds. The schematic column is the minutes a run of the CI run of 7fc5d8b.
+Every whole-macro bench now simulates the extracted core, about 420 devices and their wiring capacitors in place of the two leaves' 40 multi-finger devices. Development runs through `signoff sim` on commit 74c99cd and the later commits of this branch, which change no circuit, took the CPU times below (user and system time of the command, divided by its runs). The machine was shared with other sessions at a load of 9 to 14 on 8 cores, which inflates CPU time somewhat, so the figures are upper bounds. The schematic column is the minutes a run of the CI run of 7fc5d8b.
 
 | Bench | Corner | Runs | CPU-min a run, extracted | Minutes a run, schematic |
 |---|---|---|---|---|
@@ -204,6 +204,6 @@ Every whole-macro bench now simulates the extracted core, about 420 devices and 
 | powerup | tt, 2 samples | 2 | 7.3 | 5.3 to 5.6 |
 | sleep, one run | ff_hot | 1 | 17.3 | 30.3 |
 
-The short benches and powerup cost about a third more a run, and amp_cm up to about three times as much at the cold corners. The sign-off run of `signoff/sacra_regulator.toml` (20 pm points on the extracted core, DRC, LVS and two faults) took 23.6 CPU-min.
+The short benches and powerup cost about a third more a run, and amp_cm up to about three times as much at the cold corners. The sleep run's schematic figure is the wall time of a CI run with six runs at a time, so the two are not comparable. The sign-off run of `signoff/sacra_regulator.toml` (20 pm points on the extracted core, DRC, LVS and two faults) took 23.6 CPU-min.
 
 The extracted netlist calls the kit's own FET subcircuits, about 420 instances that each carry every size bin, so the core also adds memory. ramp10 at tt on commit d7e9af6, one run at a time: 2.01 GB peak and 0.91 CPU-min with the extracted core, against 1.70 GB and 0.74 CPU-min with `--schematic`.
