@@ -205,3 +205,25 @@ With mismatch the copies give another draw for the same seed, since the order in
 ## Sleep bench as two runs
 
 The sleep bench ran the whole macro with the controller as kit cells, 8 us at a 2 ns step limit and 0.1 fC, and took 30.3 min in the CI run of 7fc5d8b. It now runs as the ramp current does: the macro with the controller co-simulated and an idle host, then the controller as kit cells alone through the same reset and erase, and it adds the two supplies over the largest 1 us mean between 6 and 8 us. At ff_hot (development run of commit b582a17, schematic, lean copies): the analog run took 23 s (796 time points) and the logic run 280 s (7099 time points, 1604 rejected, 39866 iterations), 4.9 min in all. It read supply_ua 0.5203 (macro 0.1107, kit-cell controller 0.3261) and erase_us 3.1459, with the kit-cell controller 16 ns ahead of the co-simulated one, against 0.4224 uA and 3.126 us in the whole-macro deck. The analog run first read 136.5 uA, from sense-amplifier latches held at balance (design note: Sense-amplifier output latches held at balance in the sleep bench).
+
+## The extracted regulator core
+
+Every whole-macro bench now simulates the extracted core, about 420 devices and their wiring capacitors in place of the two leaves' 40 multi-finger devices. Development runs through `signoff sim` on commit 74c99cd and the later commits of this branch, which change no circuit, took the CPU times below (user and system time of the command, divided by its runs). The machine was shared with other sessions at a load of 9 to 14 on 8 cores, which inflates CPU time somewhat, so the figures are upper bounds. The schematic column is the minutes a run of the CI run of 7fc5d8b.
+
+| Bench | Corner | Runs | CPU-min a run, extracted | Minutes a run, schematic |
+|---|---|---|---|---|
+| ramp10 | tt, ss_cold, sf_cold, fs_hot | 4 | 1.0 | 0.7 to 0.8 |
+| ramp10 | ff_hot | 1 | 0.8 | 0.7 to 0.8 |
+| ramp50 | tt, ff_hot | 2 | 0.9 to 1.1 | 0.6 to 0.8 |
+| pm | tt, fs_hot | 8 | 0.8 to 0.9 | 0.5 to 1.1 |
+| pm | sf_cold | 4 | 1.7 | 0.5 to 1.1 |
+| vfinal | tt, sf_cold | 20 | 0.9 to 1.0 | 0.2 to 0.8 |
+| amp_cm | tt | 1 | 3.4 | 2.3 |
+| amp_cm | sf_cold, ss_cold | 2 | 6.1 to 6.6 | 2.3 |
+| uniqueness | tt, 2 samples | 2 | 1.7 | 1.4 to 1.5 |
+| powerup | tt, 2 samples | 2 | 7.3 | 5.3 to 5.6 |
+| sleep, one run | ff_hot | 1 | 17.3 | 30.3 |
+
+The short benches and powerup cost about a third more a run, and amp_cm up to about three times as much at the cold corners. The sleep run's schematic figure is the wall time of a CI run with six runs at a time, so the two are not comparable. The sign-off run of `signoff/sacra_regulator.toml` (20 pm points on the extracted core, DRC, LVS and two faults) took 23.6 CPU-min.
+
+The extracted netlist calls the kit's own FET subcircuits, about 420 instances that each carry every size bin, so the core also adds memory. ramp10 at tt on commit d7e9af6, one run at a time: 2.01 GB peak and 0.91 CPU-min with the extracted core, against 1.70 GB and 0.74 CPU-min with `--schematic`.
