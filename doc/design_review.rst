@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each case below was worked through the plan at its worst corner by reading it and by first-order analysis against the kit's model files, with real loads, and the plan was changed where it failed. No limit was eased. The last column names the bench or test that now shows the case. A second review of the plan added three cases (SR-1 to SR-3). The first landing was reviewed again by reading its netlists, benches and controller, rerunning ramp10 and running CI on a clean clone; its cases are FL-1 to FL-11 at the end.
+The plan was reviewed before any circuit was drawn. Each case below was worked through the plan at its worst corner by reading it and by first-order analysis against the kit's model files, with real loads, and the plan was changed where it failed. No limit was eased. The last column names the bench or test that now shows the case. A second review of the plan added three cases (SR-1 to SR-3). The first landing was reviewed again by reading its netlists, benches and controller, rerunning ramp10 and running CI on a clean clone; its cases are FL-1 to FL-11. The third landing was reviewed by rerunning its failing decks one setting at a time and by a fresh reading of the revised plan; its cases are FL-12 to FL-19 at the end.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
      - Once drawn, the core would silence the swapped-input fault, break the gain bench and fail LVS with its probe inside.
      - serious
      - Devices-only cell with ``amp_out`` and ``gate`` pins; probe, join and outside loads in ``sacra_regulator_wired``, which every deck uses. The layout fault ``crossed_pair_gates`` crosses the pair's gate lines, and ``swap_amp_inputs`` now patches the LVS schematic. The gain bench drives the drawn cell, with vpuf from a source.
-     - LVS and both faults in ``signoff/sacra_regulator.toml``; ``crossed_pair_gates`` against ``loop_sign`` in the whole-macro configuration.
+     - LVS and both faults in ``signoff/sacra_regulator.toml``.
    * - FL-10
      - A slow pre-load release cannot be built, since the sink runs in weak inversion from a shared gate node.
      - serious
@@ -138,3 +138,43 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
      - moderate
      - The window of ``domain_peak`` starts at the first access; ramp10 prints the peak after ramp_done on its own (``end_peak_v``).
      - As FL-1.
+   * - FL-12
+     - The kit's cell netlists carry no junction areas, so the inner nodes of the column-select latch hold only overlap charge, and the solver lost its state.
+     - serious
+     - Every kit cell at transistor level is extracted in the build from the kit's own layout with its junction areas (``make kit``), and the decks take those netlists through the configuration's cell keys.
+     - ``checkerboard`` and ``powerup_readout`` at every corner with their samples, and the health rows ``select_faults`` and ``cell_flips``.
+   * - FL-13
+     - A truncation tolerance of 7, chosen for speed, moved ``checkerboard`` at tt from 0 to 4 errors.
+     - serious
+     - XSPICE's own tolerance of 1 is the reference, and a cheaper setting stands only where it gives the reference's figures on the decks that failed. Every whole-macro deck prints ``select_faults`` and ``cell_flips``.
+     - The recorded comparison in the simulation-cost note; the health rows at every corner each deck runs.
+   * - FL-14
+     - The drawn core was off main, so the phase margin was judged on a schematic.
+     - serious
+     - The mirror load's fingers grew to 1.2 um, which balances the first stage at the end of BIAS at fs_hot on the drawn sizes (note ``drawn-core-bias``), and the core came back into main.
+     - ``bias_pedestal`` and ``bias_peak`` on the extracted core at every corner; ``signoff/sacra_regulator.toml`` in CI with its layout fault.
+   * - FL-15
+     - The sign-off could not hold the additions inside CI's limit on a slow day.
+     - serious
+     - Lean device copies in every leaf and kit-cell netlist, the sleep bench split into an analog and a logic run, the layout fault in the core's own configuration only, and eight runs at a time (simulation-cost note).
+     - The README's cost table from the CI run.
+   * - FL-16
+     - Bisecting each device's weight in its own transients needs thousands of transients a CI run.
+     - serious
+     - The coefficients are characterised side by side in one regulated array, a coarse and a fine pass a grid point.
+     - The model bench's CPU time in the cost table; the fitting code's unit tests.
+   * - FL-17
+     - Coefficient cells that carry the sample's own mismatch shift every model cell, and the agreement misses by chance.
+     - serious
+     - The characterisation devices carry the kit's threshold without its mismatch term, and the reference sits at its measured balance plus 20 mV.
+     - The model bench prints its cells' largest own offset; ``model_agreement`` at every corner.
+   * - FL-18
+     - An integration band set by the ramp time, not a simulation, would decide how noise depends on the ramp.
+     - serious
+     - sigma_n comes from the cell's own simulated noise at its balance point, so the ramp acts through the operating point only.
+     - The model bench prints sigma_n and the band at each grid point.
+   * - FL-19
+     - The model drew NMOS mismatch 2.6 to 4.1 times too small.
+     - moderate
+     - The model draws each device's shift from the kit's whole expression, size factor included.
+     - A unit test against the delvto of one transistor run of the array, within 15% for each device type.
