@@ -10,11 +10,11 @@ BENCH ?= ramp10
 CORNER ?= tt
 CONFIG ?= signoff/sacra.toml
 
-.PHONY: all build netlists views symbols test sim signoff long plots clean
+.PHONY: all build netlists views kit symbols test sim signoff long plots clean
 
 all: build
 
-build: netlists views gates
+build: netlists views gates kit
 
 include scripts/logic.mk
 
@@ -29,6 +29,16 @@ build/xschem/%.spice: xschem/%.sch
 # Symbols are written by xschem's own make_sym.awk and then committed.
 symbols:
 	for cell in $(CELLS); do awk -f $$(dirname $$(readlink -f $$(command -v xschem)))/../share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch >/dev/null; done
+
+# KIT CELLS
+# Every kit cell that a deck simulates at transistor level, extracted from the kit's layout so
+# that its diffusions have areas and perimeters. The configuration hands them to the decks.
+KIT_USERS := spice/sacra_column.sp spice/sacra_macro.sp build/gate/sacra_ctrl.spice
+
+kit: build/kit/cells.spice
+
+build/kit/cells.spice: scripts/kit_cells.py signoff/sacra.toml $(KIT_USERS)
+	python3 scripts/kit_cells.py $(@D) $(KIT_USERS)
 
 # TESTS AND SIGN-OFF
 test:
