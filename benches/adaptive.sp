@@ -9,6 +9,7 @@
 .include macro_pins.inc
 .include macro_host.inc
 .include probe_cells.inc
+.include health.inc
 
 * -40 C against a cold threshold of -10 C picks the 90 us ramp.
 .param temp_code=-40 t_cold=-10 t_hot=60 ramp_mode=0
@@ -24,6 +25,7 @@
 set wr_singlescale
 set wr_vecnames
 run
+wrdata health.txt all
 meas tran ramp_sel0_v find v(ramp_sel0) at=145u
 meas tran ramp_sel1_v find v(ramp_sel1) at=145u
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)

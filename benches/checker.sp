@@ -8,6 +8,8 @@
 .include clock_logic.inc
 .include macro_pins.inc
 .include macro_host.inc
+.include probe_cells.inc
+.include health.inc
 
 * Forced 10 us ramp: the domain is up in the least time before the pattern is written.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
@@ -27,6 +29,7 @@
 set wr_singlescale
 set wr_vecnames
 run
+wrdata health.txt all
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 wrdata sense.txt v(xcore.sae) v(xcore.xanalog.xcol.dbl0) v(xcore.xanalog.xcol.dblb0) v(xcore.xanalog.xcol.dbl1) v(xcore.xanalog.xcol.dblb1) v(xcore.xanalog.xcol.dbl2) v(xcore.xanalog.xcol.dblb2) v(xcore.xanalog.xcol.dbl3) v(xcore.xanalog.xcol.dblb3)
 rusage all

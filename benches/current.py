@@ -8,7 +8,7 @@ from pathlib import Path
 from sacra import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_CELLS = ROOT / "build" / "kit" / "cells.spice"
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|aborted|unable to open|undefined parameter|"
                      r"no such vector|cannot open|mismatched", re.I | re.M)
 
@@ -24,7 +24,7 @@ def cosim(folder, name):
 
 
 def lean_kit_cells(folder, netlist):
-    """The kit's cell library, with its transistors calling copies of the kit's device subcircuits that
+    """The kit's cells as extracted from their layouts, with their transistors calling copies of the kit's device subcircuits that
     hold only the size bins these cells use. Each expanded kit subcircuit carries every bin (about 770 KB
     an instance), so the logic run held 2.1 GB; with the copies it holds 0.4 GB and steps about a
     quarter faster, and its output is the same to the last digit (simulation-cost note)."""
@@ -35,8 +35,8 @@ def lean_kit_cells(folder, netlist):
     bodies = [re.search(rf"^\.subckt {cell} .*?^\.ends", library, re.M | re.S | re.I)[0] for cell in sorted(used)
               if re.search(rf"^\.subckt {cell} ", library, re.M | re.I)]
     sizes = {}
-    for device, width, length in re.findall(r"^x\S* .* (sky130_fd_pr__[np]fet_\w+) w=(\S+)u l=(\S+)u", "\n".join(bodies), re.M | re.I):
-        sizes.setdefault(device, set()).add((float(width) * 1e-12, float(length) * 1e-12))
+    for device, width, length in re.findall(r"^x\S* .* (sky130_fd_pr__[np]fet_\w+) .*\bw=(\S+) l=(\S+)$", "\n".join(bodies), re.M | re.I):
+        sizes.setdefault(device, set()).add((float(width) * 1e-6, float(length) * 1e-6))
 
     # DEVICE COPIES
     copies = []
@@ -64,14 +64,14 @@ def lean_kit_cells(folder, netlist):
         head[0] = head[0].replace(device, f"lean_{device[len('sky130_fd_pr__'):]}", 1)
         copies += head + [line for card in kept for line in card] + [models[end]]
 
-    # The cells in use call the copies; the rest of the library stays as the kit wrote it.
+    # The cells in use call the copies; the rest stay as extracted.
     for body in bodies:
         lean = body
         for device in sizes:
             lean = re.sub(rf"(?m)^(x\S* .* ){device}(?= )", rf"\1lean_{device[len('sky130_fd_pr__'):]}", lean, flags=re.I)
         library = library.replace(body, lean)
     path = folder / "kit_cells.spice"
-    path.write_text("* Kit cells with lean device copies, written by benches/current.py\n" + library + "\n" + "\n".join(copies) + "\n")
+    path.write_text("* Kit cells with junction areas and lean device copies, written by benches/current.py\n" + library + "\n" + "\n".join(copies) + "\n")
     return path
 
 
@@ -107,6 +107,8 @@ def main():
     cosim(folder, "ctrl_host")
     simulate(folder, "analog", ["ctrl_host.inc", ROOT / "benches" / "current_analog.inc"])
     analog = measure.read_table(analog_path)
+    failed = measure.main(["health", str(folder / "health.txt"), "--array", "xcore.xanalog.xarr", "--column", "xcore.xanalog.xcol",
+                           "--vdd", os.environ["SIGNOFF_VDD"], "--accesses", "0"])
     done = first_edge(analog, "v(ramp_done)")
 
     # CONTROLLER AS KIT CELLS, SAME SEQUENCE
@@ -124,7 +126,7 @@ def main():
 
     # SUPPLY SHARES AND SUM
     window = ["--node", "supply", "--sign", "-1", "--start", "v(ctl_ramp_run)", "--stop", "v(ramp_done)"]
-    failed = measure.main(["current", str(analog_path), "--name", "analog_ua"] + window)
+    failed |= measure.main(["current", str(analog_path), "--name", "analog_ua"] + window)
     failed |= measure.main(["current", str(logic_path), "--name", "logic_ua"] + window)
     failed |= measure.main(["current", str(analog_path), str(logic_path)] + window)
     return failed

@@ -7,6 +7,8 @@
 .include clock_logic.inc
 .include macro_pins.inc
 .include macro_host.inc
+.include probe_cells.inc
+.include health.inc
 
 * The host starts the forced 10 us ramp once the erase after reset is over. The run ends
 * 1 us after ramp_done at ss_cold, the slowest corner.
@@ -20,6 +22,7 @@
 set wr_singlescale
 set wr_vecnames
 run
+wrdata health.txt all
 let supply = i(vdda) + i(vccd)
 wrdata analog.txt supply v(ctl_ramp_run) v(ramp_done) v(busy)
 rusage all

@@ -10,6 +10,7 @@
 .include macro_pins.inc
 .include macro_host.inc
 .include probe_cells.inc
+.include health.inc
 
 * Forced 10 us ramp. The host keeps hold high, so the domain stays up after the readout.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
@@ -31,6 +32,7 @@ run
 meas tran first_access when v(ctl_wl_n0)=0.85 fall=1
 meas tran domain_peak_v max v(vpuf) from=$&first_access
 
+wrdata health.txt all
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 linearize
 wrdata cells.txt all

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 PERIOD = 50e-9                                    # 20 MHz clock
+REGULATED = 1.44                                  # least domain voltage of vpuf_final
 
 
 class MeasureError(ValueError):
@@ -236,6 +237,75 @@ def probed_cells(table, prefix, supply, at):
     names = [f"v({prefix}.xr{index // 16}c{index % 16}.q)" for index in range(256)]
     return threshold_bits([np.interp(at, time, column(table, name)) for name in names], supply)
 
+# DECK HEALTH
+
+def runs(mask):
+    """First and last index of each stretch of consecutive true points."""
+    mask = np.asarray(mask, bool)
+    padded = np.concatenate([[False], mask, [False]])
+    change = np.flatnonzero(padded[1:] != padded[:-1])
+    return list(zip(change[::2], change[1::2] - 1))
+
+
+def accesses(time, wordlines, domain, regulated=REGULATED):
+    """Wordline pulses of the regulated domain during which no other wordline rose, as (row, first, last)
+    point indices. An erase raises every wordline together, so its pulses are not accesses."""
+    time = np.asarray(time, float)
+    check_time(time)
+    high = np.array([np.asarray(line, float) > np.asarray(domain, float) / 2 for line in wordlines])
+    if high.shape[1] != len(time):
+        raise MeasureError("wordline and time records differ in length")
+    found = []
+    for row, line in enumerate(high):
+        others = np.any(np.delete(high, row, axis=0), axis=0)
+        for first, last in runs(line):
+            if not np.any(others[first:last + 1]) and np.all(np.asarray(domain)[first:last + 1] >= regulated):
+                found.append((row, first, last))
+    return sorted(found, key=lambda access: access[1])
+
+
+def select_faults(time, wordlines, selects, domain, supply, regulated=REGULATED):
+    """Accesses without exactly one column select. A select counts for an access when it is above half its
+    supply halfway through the wordline pulse, and no other select may pass half its supply during the pulse."""
+    if supply <= 0:
+        raise MeasureError(f"select supply {supply:.4g} V is not positive")
+    time = np.asarray(time, float)
+    selects = np.array([np.asarray(line, float) for line in selects])
+    found = accesses(time, wordlines, domain, regulated)
+    faults = 0
+    for _, first, last in found:
+        middle = (time[first] + time[last]) / 2
+        held = [np.interp(middle, time, line) > supply / 2 for line in selects]
+        touched = np.max(selects[:, first:last + 1], axis=1) > supply / 2
+        faults += int(sum(held) != 1 or np.sum(touched) != 1)
+    return faults, len(found)
+
+
+def cell_flips(time, cells, wordlines, domain, regulated=REGULATED):
+    """Cells whose state changed while their wordline was low and the domain regulated. cells holds the
+    storage node of each cell row by row, the same count in every row. A node between 30% and 70%
+    of the domain holds no state, so a cell only flips from one of those levels to the other."""
+    time = np.asarray(time, float)
+    check_time(time)
+    domain = np.asarray(domain, float)
+    cells = np.array([np.asarray(node, float) for node in cells])
+    wordlines = np.array([np.asarray(line, float) for line in wordlines])
+    if len(cells) == 0 or len(cells) % len(wordlines):
+        raise MeasureError(f"{len(cells)} cells do not fill {len(wordlines)} rows")
+    steady = domain >= regulated
+    if not np.any(steady):
+        raise MeasureError(f"the domain never reaches {regulated} V")
+    width = len(cells) // len(wordlines)
+    flipped = 0
+    for index, node in enumerate(cells):
+        quiet = steady & (wordlines[index // width] < domain / 2)
+        stretch = np.cumsum(np.concatenate([[True], quiet[1:] != quiet[:-1]]))
+        state = np.where(node > 0.7 * domain, 1, np.where(node < 0.3 * domain, -1, 0))
+        known = np.flatnonzero(quiet & (state != 0))
+        same = stretch[known][1:] == stretch[known][:-1]
+        flipped += bool(np.any(same & (state[known][1:] != state[known][:-1])))
+    return flipped
+
 
 # SUPPLY CURRENT
 
@@ -319,12 +389,30 @@ def main(argv=None):
     distance.add_argument("--arrays", nargs=2, required=True, metavar="PREFIX", help="instance paths of the two arrays")
     distance.add_argument("--supplies", nargs=2, required=True, metavar="NODE", help="domain node of each array")
     distance.add_argument("--name", default="fhd")
+    health = commands.add_parser("health", help="accesses without exactly one column select, and cells that "
+                                 "changed state with their wordline low in the regulated domain")
+    health.add_argument("file")
+    health.add_argument("--array", required=True, help="instance path of the array, such as xcore.xanalog.xarr")
+    health.add_argument("--column", required=True, help="instance path of the column periphery")
+    health.add_argument("--domain", default="v(vpuf)")
+    health.add_argument("--vdd", type=float, required=True, help="supply of the column selects, in V")
+    health.add_argument("--accesses", type=int, required=True, help="accesses that the bench makes")
     args = parser.parse_args(argv)
 
     try:
         table = read_table(args.file)
         time = column(table, "time")
-        if args.command == "cells":
+        if args.command == "health":
+            domain = column(table, args.domain)
+            wordlines = [column(table, f"v({args.array}.wl{row})") for row in range(16)]
+            selects = [column(table, f"v({args.column}.sel{group})") for group in range(4)]
+            faults, count = select_faults(time, wordlines, selects, domain, args.vdd)
+            if count != args.accesses:
+                raise MeasureError(f"found {count} accesses where the bench makes {args.accesses}")
+            cells = [column(table, f"v({args.array}.xr{index // 16}c{index % 16}.q)") for index in range(256)]
+            print(f"select_faults = {faults}")
+            print(f"cell_flips = {cell_flips(time, cells, wordlines, domain)}")
+        elif args.command == "cells":
             first, second = (probed_cells(table, prefix, column(table, node)[-1], time[-1])
                              for prefix, node in zip(args.arrays, args.supplies))
             print(f"{args.name} = {fhd(first, second):.6g}")

@@ -410,3 +410,117 @@ def test_command_line_current_refuses_a_garbled_logic_record(tmp_path, capsys):
     logic.write_text("time supply\n0 1e-6\n1e-6 oops\n")
     assert measure.main(["current", str(analog), str(logic), "--node", "supply", "--sign", "-1"]) == 1
     assert "unreadable number" in capsys.readouterr().err
+
+
+# DECK HEALTH
+
+def accesses_record(rows=2, cells_a_row=2, accesses=((0, 0), (1, 1), (0, 1)), supply=1.8, domain=1.5,
+                    period=50e-9, steps=50, flips=(), drops=()):
+    """Regulated domain, one wordline pulse a period (row, column), the matching select held through it,
+    cells at fixed states. flips holds (cell, period) for a cell that changes state halfway through a period,
+    drops the periods whose select falls just after its wordline rises."""
+    time = np.arange((len(accesses) + 1) * steps) * period / steps
+    wordlines = np.zeros((rows, len(time)))
+    selects = np.zeros((cells_a_row, len(time)))
+    for index, (row, group) in enumerate(accesses):
+        pulse = (time >= (index + 0.2) * period) & (time < (index + 0.7) * period)
+        wordlines[row][pulse] = domain
+        held = (time >= (index + 0.15) * period) & (time < (index + (0.25 if index in drops else 0.75)) * period)
+        selects[group][held] = supply
+    cells = np.array([np.full_like(time, domain * (index % 2)) for index in range(rows * cells_a_row)])
+    for cell, moment in flips:
+        later = time >= (moment + 0.9) * period
+        cells[cell][later] = domain - cells[cell][later]
+    return time, wordlines, selects, cells, np.full_like(time, domain)
+
+
+def test_select_faults_known_answer():
+    time, wordlines, selects, _, domain = accesses_record()
+    assert measure.select_faults(time, wordlines, selects, domain, 1.8) == (0, 3)
+
+
+def test_select_fault_of_dropped_select():
+    time, wordlines, selects, _, domain = accesses_record(drops=(1,))
+    assert measure.select_faults(time, wordlines, selects, domain, 1.8) == (1, 3)
+
+
+def test_select_below_half_supply_is_no_select():
+    # A select that peaks just under half its supply, as the dropped latch left it at ff_hot.
+    time, wordlines, selects, _, domain = accesses_record()
+    assert measure.select_faults(time, wordlines, selects * 0.92 / 1.89, domain, 1.8) == (3, 3)
+    assert measure.select_faults(time, wordlines, selects, domain, 3.6) == (3, 3)
+
+
+def test_two_selects_are_a_fault_in_either_order():
+    time, wordlines, selects, _, domain = accesses_record()
+    both = selects.copy()
+    both[1] = np.maximum(both[0], both[1])
+    assert measure.select_faults(time, wordlines, both, domain, 1.8) == (1, 3)
+    assert measure.select_faults(time, wordlines, both[::-1], domain, 1.8) == (1, 3)
+
+
+def test_erase_and_unregulated_pulses_are_no_accesses():
+    time, wordlines, selects, _, domain = accesses_record()
+    erase = time > 3.1 * 50e-9
+    wordlines[:, erase] = 1.5
+    assert measure.select_faults(time, wordlines, selects, domain, 1.8) == (0, 3)
+    low = domain.copy()
+    low[time < 50e-9] = 1.0
+    assert measure.select_faults(time, wordlines, selects, low, 1.8) == (0, 2)
+
+
+def test_cell_flips_known_answer():
+    time, wordlines, _, cells, domain = accesses_record(flips=((0, 0), (3, 1), (3, 2)))
+    assert measure.cell_flips(time, cells, wordlines, domain) == 2
+
+
+def test_cell_flips_in_either_direction():
+    time, wordlines, _, cells, domain = accesses_record(flips=((1, 0),))
+    assert measure.cell_flips(time, cells, wordlines, domain) == 1
+    assert measure.cell_flips(time, domain - cells, wordlines, domain) == 1
+
+
+def test_cell_change_under_its_own_wordline_is_no_flip():
+    time, wordlines, _, cells, domain = accesses_record()
+    written = (time >= 0.5 * 50e-9) & (time < 1.5 * 50e-9)
+    cells[1][written | (time >= 1.5 * 50e-9)] = 0
+    cells[1][written] = 0.5 * 1.5
+    assert measure.cell_flips(time, cells, wordlines, domain) == 0
+    cells[2][time > 1.8 * 50e-9] = 1.5
+    assert measure.cell_flips(time, cells, wordlines, domain) == 1
+
+
+def test_cell_flips_refuses_unregulated_domain_and_uneven_rows():
+    time, wordlines, _, cells, domain = accesses_record()
+    with pytest.raises(MeasureError, match="never reaches"):
+        measure.cell_flips(time, cells, wordlines, domain / 2)
+    with pytest.raises(MeasureError, match="do not fill"):
+        measure.cell_flips(time, cells[:3], wordlines, domain)
+
+
+def health_file(path, rows=16, **kwargs):
+    accesses = [(index % rows, index % 4) for index in range(8)]
+    time, wordlines, selects, cells, domain = accesses_record(rows=rows, cells_a_row=16, accesses=accesses, **kwargs)
+    columns = {"time": time, "v(vpuf)": domain}
+    columns.update({f"v(xa.wl{row})": line for row, line in enumerate(wordlines)})
+    columns.update({f"v(xc.sel{group})": selects[group] for group in range(4)})
+    columns.update({f"v(xa.xr{index // 16}c{index % 16}.q)": node for index, node in enumerate(cells)})
+    return write_table(path, columns)
+
+
+def test_health_command(tmp_path, capsys):
+    path = health_file(tmp_path / "health.txt", drops=(2,), flips=((5, 3),))
+    arguments = ["health", str(path), "--array", "xa", "--column", "xc", "--vdd", "1.8"]
+    assert measure.main(arguments + ["--accesses", "8"]) == 0
+    assert capsys.readouterr().out == "select_faults = 1\ncell_flips = 1\n"
+    assert measure.main(arguments + ["--accesses", "9"]) == 1
+
+
+def test_health_command_refuses_missing_and_garbled_records(tmp_path):
+    path = health_file(tmp_path / "health.txt")
+    arguments = ["--array", "xa", "--column", "xc", "--vdd", "1.8", "--accesses", "8"]
+    assert measure.main(["health", str(tmp_path / "none.txt")] + arguments) == 1
+    assert measure.main(["health", str(path), "--array", "xb"] + arguments[2:]) == 1
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n")
+    assert measure.main(["health", str(path)] + arguments) == 1
