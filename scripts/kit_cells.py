@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -65,7 +64,7 @@ def main():
 
     # Every cell must reach the decks through its netlist key, or the sign-off would quietly
     # hand them the kit's netlist without junction areas.
-    configured = {entry["name"] for entry in tomllib.loads(CONFIG.read_text()).get("cell", []) if "netlist" in entry}
+    configured = set(re.findall(r'^\[\[cell\]\]\s*^name = "(\w+)"\s*^netlist = ', CONFIG.read_text(), re.M))
     missing = [cell for cell in cells if cell not in configured]
     if missing:
         sys.exit(f"kit_cells: {CONFIG} gives no netlist for {' '.join(missing)}")

@@ -57,7 +57,7 @@ The plot is written by `scripts/plot_ramps.py` from the vpuf records of the ramp
 
 ## Using it
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with d_cosim and Icarus support, xschem, Icarus Verilog, Yosys and the sign-off command `signoff`, which judges every row of the specification. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with d_cosim and Icarus support, xschem, Magic, Icarus Verilog, Yosys and the sign-off command `signoff`, which judges every row of the specification. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints.
 
 Set-up and main run:
 
@@ -82,8 +82,8 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 | `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, analog top, macro top |
 | `rtl/sacra_ctrl.sv` | controller |
 | `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host and the current bench's two runs (`current.py`) |
-| `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current |
-| `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the datasheet plot (`make plots`) |
+| `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current, the macro decks' health figures |
+| `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the kit cells extracted from their layouts with junction areas (`make kit`), the datasheet plot (`make plots`) |
 | `doc/` | design review table, design notes, the record of long runs and the ramp plot |
 
 ## Simulation cost
