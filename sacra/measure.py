@@ -237,6 +237,7 @@ def probed_cells(table, prefix, supply, at):
     names = [f"v({prefix}.xr{index // 16}c{index % 16}.q)" for index in range(256)]
     return threshold_bits([np.interp(at, time, column(table, name)) for name in names], supply)
 
+
 # DECK HEALTH
 
 def runs(mask):
