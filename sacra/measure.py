@@ -248,6 +248,18 @@ def runs(mask):
     return list(zip(change[::2], change[1::2] - 1))
 
 
+def regulated_span(domain, level=REGULATED):
+    """Points at which the domain is regulated: from its rise to level until it falls below half of that.
+    Writes pull the domain a few tens of millivolts under level at ff_hot, and such a dip is still regulated."""
+    domain = np.asarray(domain, float)
+    span = np.zeros(len(domain), bool)
+    inside = False
+    for index, value in enumerate(domain):
+        inside = value >= level or (inside and value >= level / 2)
+        span[index] = inside
+    return span
+
+
 def accesses(time, wordlines, domain, regulated=REGULATED):
     """Wordline pulses of the regulated domain during which no other wordline rose, as (row, first, last)
     point indices. An erase raises every wordline together, so its pulses are not accesses."""
@@ -256,11 +268,12 @@ def accesses(time, wordlines, domain, regulated=REGULATED):
     high = np.array([np.asarray(line, float) > np.asarray(domain, float) / 2 for line in wordlines])
     if high.shape[1] != len(time):
         raise MeasureError("wordline and time records differ in length")
+    steady = regulated_span(domain, regulated)
     found = []
     for row, line in enumerate(high):
         others = np.any(np.delete(high, row, axis=0), axis=0)
         for first, last in runs(line):
-            if not np.any(others[first:last + 1]) and np.all(np.asarray(domain)[first:last + 1] >= regulated):
+            if not np.any(others[first:last + 1]) and np.all(steady[first:last + 1]):
                 found.append((row, first, last))
     return sorted(found, key=lambda access: access[1])
 
@@ -283,7 +296,7 @@ def select_faults(time, wordlines, selects, domain, supply, regulated=REGULATED)
 
 
 def cell_flips(time, cells, wordlines, domain, regulated=REGULATED):
-    """Cells whose state changed while their wordline was low and the domain regulated. cells holds the
+    """Cells whose state changed while their wordline was low in the regulated domain. cells holds the
     storage node of each cell row by row, the same count in every row. A node between 30% and 70%
     of the domain holds no state, so a cell only flips from one of those levels to the other."""
     time = np.asarray(time, float)
@@ -293,7 +306,7 @@ def cell_flips(time, cells, wordlines, domain, regulated=REGULATED):
     wordlines = np.array([np.asarray(line, float) for line in wordlines])
     if len(cells) == 0 or len(cells) % len(wordlines):
         raise MeasureError(f"{len(cells)} cells do not fill {len(wordlines)} rows")
-    steady = domain >= regulated
+    steady = regulated_span(domain, regulated)
     if not np.any(steady):
         raise MeasureError(f"the domain never reaches {regulated} V")
     width = len(cells) // len(wordlines)

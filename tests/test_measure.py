@@ -469,6 +469,15 @@ def test_erase_and_unregulated_pulses_are_no_accesses():
     assert measure.select_faults(time, wordlines, selects, low, 1.8) == (0, 2)
 
 
+def test_write_dip_stays_regulated_and_collapse_does_not():
+    time, wordlines, selects, _, domain = accesses_record()
+    dipped = domain.copy()
+    dipped[(time > 1.1 * 50e-9) & (time < 1.9 * 50e-9)] = 1.39
+    assert measure.select_faults(time, wordlines, selects, dipped, 1.8) == (0, 3)
+    dipped[(time > 1.1 * 50e-9) & (time < 1.3 * 50e-9)] = 0.7
+    assert measure.select_faults(time, wordlines, selects, dipped, 1.8) == (0, 2)
+
+
 def test_cell_flips_known_answer():
     time, wordlines, _, cells, domain = accesses_record(flips=((0, 0), (3, 1), (3, 2)))
     assert measure.cell_flips(time, cells, wordlines, domain) == 2
