@@ -20,9 +20,9 @@
 + v(xcore.xanalog.xcol.dblb1) v(xcore.xanalog.xcol.dbl2) v(xcore.xanalog.xcol.dblb2)
 + v(xcore.xanalog.xcol.dbl3) v(xcore.xanalog.xcol.dblb3)
 * The step limit stays under the co-simulation output delay. The event-driven parts
-* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
-* as in the analog-only benches.
-.option xtrtol=7
+* keep XSPICE's truncation tolerance of 1: at 7, bit cells flipped with their wordline
+* low at ff_hot and fs_hot, and words were lost (simulation-cost note).
+.option xtrtol=1
 .tran 100n 51u 0 11n
 
 .control

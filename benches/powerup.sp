@@ -17,8 +17,8 @@
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf) v(ctl_wl_n0)
 * The step limit stays under the co-simulation output delay. The event-driven parts
-* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
-* as in the analog-only benches.
+* would cut the truncation-error tolerance to 1. It stays at 7, which gave the same
+* figures as 1 on the runs that had failed (simulation-cost note).
 .option xtrtol=7
 .tran 100n 38u 0 11n
 
