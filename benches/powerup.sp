@@ -17,9 +17,9 @@
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf) v(ctl_wl_n0)
 * The step limit stays under the co-simulation output delay. The event-driven parts
-* would cut the truncation-error tolerance to 1. It stays at 7, which gave the same
-* figures as 1 on the runs that had failed (simulation-cost note).
-.option xtrtol=7
+* keep XSPICE's truncation tolerance of 1: at 7, bit cells flipped with their wordline
+* low at ff_hot, and one sample read 8 bits wrong (simulation-cost note).
+.option xtrtol=1
 .tran 100n 38u 0 11n
 
 .control
