@@ -38,8 +38,34 @@ Development runs, schematic, minutes of wall time with six to ten other runs on 
 
 The truncation tolerance of 1 is XSPICE's own default for decks with event-driven parts. It took 12976 time points against 7111 in the same powerup deck at 7, and checker at ff_hot took 39281 against 17579 (2224 s of analysis against 1290 s in the probed rerun). The CI run of be8ac66 read 2 bits wrong at ss_cold sample 1, in address 0, the first word read, with the cells intact. That run saved nothing to show a dropped select there, and powerup at ss_cold sample 1 on b69135a reads 0.
 
+## Cause
+
+The kit's cell netlists give their transistors no ad, as, pd or ps, so every diffusion of a kit cell simulated at transistor level had no junction capacitance. In the select latch the node between the two feedback PMOS (a_644_413#) then holds only overlap charge, and the state node not much more. At the macro decks' truncation tolerance of 7 the solver took the whole closing edge in one step and landed in the latch's other state, as it did in the kit-cell controller (note: Kit-cell controller took wrong states in ngspice).
+
 ## Fix
 
-None in the circuit, which holds its select. The remedy is the solver's setting, and the tolerance of the macro decks is left to the simulation-cost work, with the figures above. Rows checkerboard and powerup_readout stay in `signoff/pending` until then.
+- Every kit cell simulated at transistor level (the column's latches and gates, the control buffers and every cell of the kit-cell controller) now comes from the kit's own layout, extracted by Magic with capacitance only (`make kit`). The netlists keep the kit's subcircuit names and port order and are handed to every deck by the configuration's cell keys. The build stops if a cell's transistors differ from the kit's netlist, if one has no junction areas, or if the configuration gives no netlist for a cell in use. In dlxtp_1, a_644_413# now has 0.072 um2 of drain on each of its two PMOS.
+- Every whole-macro deck prints two health figures, which are own rows at 0 at the corners and samples of the bench's own rows: select_faults (accesses without exactly one column select) and cell_flips (cells whose state changed while their wordline was low in the regulated domain, from its rise to 1.44 V until it falls below half of that). A dropped select now shows as a figure of its own.
+- A truncation tolerance of 7 is kept only where it gives the same figures as XSPICE's tolerance of 1. With the extracted cells, 7 flipped bit cells in checker and powerup at ff_hot, so both decks run at 1 (simulation-cost note).
 
-The checker bench now prints strobe_split_mv, the smallest split of the sense-amplifier inputs towards the written bit at the strobe, over every read of the two patterns. A dropped select shows there as a negative split whenever the previous word differs.
+The checker bench also prints strobe_split_mv, the smallest split of the sense-amplifier inputs towards the written bit at the strobe, over every read of the two patterns. A dropped select shows there as a negative split whenever the previous word differs.
+
+## Runs with the extracted kit cells
+
+Development runs through `signoff sim` on commit 8b37f95, schematic. The runs at 1 used the same decks with `xtrtol=1`, which is how both decks now stand. The time points and times of each run are in the simulation-cost note.
+
+| Bench, corner | Truncation tolerance | Errors or mismatches | select_faults | cell_flips |
+|---|---|---|---|---|
+| checker, tt | 7 | 0 | 0 | 0 |
+| checker, tt | 1 | 0 | 0 | 0 |
+| checker, ff_hot | 7 | 32 (8 words) | 0 | 134 |
+| checker, ff_hot | 1 | 0 | 0 | 0 |
+| checker, fs_hot | 7 | 7 | 0 | 13 |
+| checker, sf_cold | 7 | 0 | 0 | 0 |
+| powerup, fs_hot samples 1 and 2 | 7 | 0 and 0 | 0 and 0 | 0 and 0 |
+| powerup, fs_hot samples 1 and 2 | 1 | 0 and 0 | 0 and 0 | 0 and 0 |
+| powerup, ff_hot samples 1 and 2 | 7 | 8 and 0 | 0 and 0 | 9 and 8 |
+| powerup, ff_hot samples 1 and 2 | 1 | 0 and 0 | 0 and 0 | 0 and 0 |
+| powerup, tt samples 1 and 2 | 7 | 0 and 0 | 0 and 0 | 0 and 0 |
+
+The latch held its select in every access of every run. The bits that checker and powerup lost at 7 at ff_hot and fs_hot went with bit cells that flipped with their wordline low, in steps of a fraction of a nanosecond. At 1, checker at ff_hot lost no bit and flipped no cell (fs_hot has not been run at 1 yet). That is the solver's tolerance and not the latch, so checker and powerup now run at XSPICE's tolerance of 1.

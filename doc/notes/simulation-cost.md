@@ -185,3 +185,38 @@ Runs from the lock and the project's own rows (the own rows add no runs), the fa
 The agreement estimate assumes two whole-macro power-ups a run (one for each temperature), each about 2.5 min at tt if the power-up state is read from the cell nodes as in the uniqueness bench, or about 7.5 min if it is read out through the controller, and a factor of 1.3 over the corners (powerup's mean over its ten runs against tt). The model estimate assumes nine single-bitcell ramps (three temperatures, three ramp times) of about the cost of a ramp10 to ramp90 run for each corner it needs.
 
 The count stays far above the budget of 200 CPU-min: 547 CPU-min for the benches built, 610 to 800 with the two still to come, and checker, remanence, adaptive, the current bench and the slow corners of powerup each run longer than 20 min. Lean device copies in every deck would take about a sixth to two fifths off (by the pairs above), which leaves about 440 CPU-min for the benches built. The accesses are the bulk: one CI run holds 47 blocks of 64 accesses (five in each of the five checker runs, five in each remanence run, one in each powerup and adaptive run), each about 4 min at tt and up to twice that at the slow corners. Bringing the sign-off under 200 CPU-min needs a cheaper access (fewer rejected steps and iterations at the controller's output edges) or fewer access blocks, and neither was found in the bench-side settings tried here.
+
+## Truncation tolerance against the reference (kit cells with junction areas)
+
+XSPICE sets a truncation tolerance of 1 for decks with event-driven parts, and the macro decks set 7 (`xtrtol=7`) to save time. With the kit's own cell netlists the setting moved a row: checker at tt read 4 errors at 7 and 0 at 1 (design review, third landing, FL-13). We reran the decks that had failed on the kit cells with junction areas (commit 8b37f95), at 7 and at 1, with nothing else changed.
+
+These are development runs through `signoff sim`, schematic, with six to nine other runs on the 8 cores. The time is the analysis time that `rusage all` prints, which follows wall time here: the runs got about 85% of a core (CPU time in `ps`). The first three checker runs were ended by the kernel's out-of-memory killer when the machine ran out of memory, and the figures below are from their reruns.
+
+| Bench, corner | Tolerance | Accepted time points (rejected) | Iterations | Analysis time | Errors or mismatches | strobe_split_mv or domain_peak_v | select_faults | cell_flips |
+|---|---|---|---|---|---|---|---|---|
+| checker, tt | 7 | 17833 (5218) | 142581 | 1572 s | 0 | 1109.97 mV | 0 | 0 |
+| checker, tt | 1 | 41944 (14954) | 256193 | 2603 s | 0 | 1162.44 mV | 0 | 0 |
+| checker, ff_hot | 7 | 17182 (4683) | 140223 | 1248 s | 32 | -1761.12 mV | 0 | 134 |
+| checker, ff_hot | 1 | 38802 (12841) | 242326 | 2510 s | 0 | 1193.22 mV | 0 | 0 |
+| checker, fs_hot | 7 | 17429 (5065) | 137760 | 1279 s | 7 | -1686.62 mV | 0 | 13 |
+| checker, sf_cold | 7 | 21552 (6220) | 307022 | 2629 s | 0 | 1069.27 mV | 0 | 0 |
+| powerup, fs_hot sample 1 | 7 | 6113 (984) | 38578 | 335 s | 0 | 1.51568 V | 0 | 0 |
+| powerup, fs_hot sample 1 | 1 | 10496 (2632) | 55125 | 495 s | 0 | 1.51567 V | 0 | 0 |
+| powerup, fs_hot sample 2 | 7 | 6111 (998) | 36900 | 334 s | 0 | 1.49068 V | 0 | 0 |
+| powerup, fs_hot sample 2 | 1 | 10459 (2555) | 55310 | 504 s | 0 | 1.49073 V | 0 | 0 |
+| powerup, ff_hot sample 1 | 7 | 6047 (936) | 40289 | 379 s | 8 | 1.52104 V | 0 | 9 |
+| powerup, ff_hot sample 1 | 1 | 10315 (2408) | 57876 | 512 s | 0 | 1.51736 V | 0 | 0 |
+| powerup, ff_hot sample 2 | 7 | 6133 (949) | 40044 | 362 s | 0 | 1.49572 V | 0 | 8 |
+| powerup, ff_hot sample 2 | 1 | 10473 (2345) | 58449 | 522 s | 0 | 1.49249 V | 0 | 0 |
+| powerup, tt sample 1 | 7 | 6231 (967) | 39674 | 393 s | 0 | 1.51662 V | 0 | 0 |
+| powerup, tt sample 2 | 7 | 6247 (1090) | 41806 | 397 s | 0 | 1.49215 V | 0 | 0 |
+
+The health figures of the two failing runs at 7 were taken from their records afterwards. Their posts had stopped at the access count, because writes pulled the domain under 1.44 V (to 1.387 V at ff_hot), where the measure then ended the regulated span. It now holds the span until the domain falls below half of 1.44 V.
+
+What this shows:
+
+- Every select held in every run, so the latch keeps its state with junction areas at both tolerances.
+- At 7, bit cells flipped with their wordline low at ff_hot and fs_hot. At ff_hot the first flips were the four cells of the next word to be read (row 1, column 0), which went from 0 V to 1.66 V in two steps of 0.15 ns about 1 ns before their wordline rose, with the wordline still at 0 V. The run lost 8 words. At 1, ff_hot lost no bit and flipped no cell (fs_hot has not been run at 1). So 7 changes the rows' figures, and checker keeps the reference of 1. It then costs about 1.7 times the time of a run at 7 (2603 s against 1572 s at tt) and 2.4 times the accepted time points.
+- powerup at fs_hot read the same 256 bits at 7 and at 1 in both samples, with no flip, and domain_peak_v moved by 0.04 mV. At ff_hot, 7 flipped 9 and 8 cells with their wordline low, and sample 1 read 8 bits wrong, each a cell that held 1 read as 0. In sample 2 eight cells of column 8 that held 0 flipped together in one step of 0.16 ns, all in rows that had already been read, so the readout missed them and only cell_flips shows them. At 1 both ff_hot samples read every bit with no flip, so powerup also keeps the reference, at about 1.4 times the time. checker at tt read the same 192 words at both tolerances.
+- The checker writes pull the domain lower than the reads. Its least value after the ramp was 1.4582 V at tt and 1.4455 V at ff_hot at 1, close to the 1.44 V that the plan holds from the first access to ERASE, and no row watches that low side yet.
+- checker at 1 has not been run at fs_hot, sf_cold and ss_cold yet, nor powerup at 1 at tt, ss_cold and sf_cold. checker at sf_cold took 2629 s at 7, 1.7 times its run at tt, so a run at 1 there will take about 75 min on a loaded machine, two and a half times the 30 min a run of the architecture's budget.
