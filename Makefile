@@ -10,11 +10,11 @@ BENCH ?= ramp10
 CORNER ?= tt
 CONFIG ?= signoff/sacra.toml
 
-.PHONY: all build netlists lean views layout symbols test sim signoff long plots clean
+.PHONY: all build netlists kit lean views layout symbols test sim signoff long plots clean
 
 all: build
 
-build: netlists views gates lean layout
+build: netlists views gates kit lean layout
 
 include scripts/logic.mk
 
@@ -32,10 +32,14 @@ build/xschem/%.spice: xschem/%.sch
 KIT_FET_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
 LEAN_NETLISTS := $(NETLISTS)
 
-lean: build/lean/.done
+lean: build/lean/.done build/lean/kit/.done
 
 build/lean/.done: $(LEAN_NETLISTS) scripts/lean_devices.py
 	python3 scripts/lean_devices.py --models $(KIT_FET_MODELS) --out $(@D) $(LEAN_NETLISTS)
+	@touch $@
+
+build/lean/kit/.done: build/kit/cells.spice scripts/lean_devices.py
+	python3 scripts/lean_devices.py --models $(KIT_FET_MODELS) --out $(@D) $$(ls build/kit/sky130_fd_sc_hd__*.spice | grep -v '\.ext\.spice$$')
 	@touch $@
 
 # Symbols are written by xschem's own make_sym.awk and then committed.
@@ -56,6 +60,16 @@ build/layout/sacra_regulator.gds: layout/sacra_regulator.tcl
 # The picture of the layout in doc/, from KLayout's Python module.
 doc/sacra_regulator.png: build/layout/sacra_regulator.gds
 	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('$<'); view.max_hier(); view.zoom_fit(); view.save_image('$@', 800, 880)"
+
+# KIT CELLS
+# Every kit cell that a deck simulates at transistor level, extracted from the kit's layout so
+# that its diffusions have areas and perimeters. The configuration hands them to the decks.
+KIT_USERS := spice/sacra_column.sp spice/sacra_macro.sp build/gate/sacra_ctrl.spice
+
+kit: build/kit/cells.spice
+
+build/kit/cells.spice: scripts/kit_cells.py signoff/sacra.toml $(KIT_USERS)
+	python3 scripts/kit_cells.py $(@D) $(KIT_USERS)
 
 # TESTS AND SIGN-OFF
 test:

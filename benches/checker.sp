@@ -9,6 +9,8 @@
 .include clock_logic.inc
 .include macro_pins.inc
 .include macro_host.inc
+.include probe_cells.inc
+.include health.inc
 
 * Forced 10 us ramp: the domain is up in the least time before the pattern is written.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
@@ -19,15 +21,16 @@
 + v(xcore.xanalog.xcol.dblb1) v(xcore.xanalog.xcol.dbl2) v(xcore.xanalog.xcol.dblb2)
 + v(xcore.xanalog.xcol.dbl3) v(xcore.xanalog.xcol.dblb3)
 * The step limit stays under the co-simulation output delay. The event-driven parts
-* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
-* as in the analog-only benches.
-.option xtrtol=7
+* keep XSPICE's truncation tolerance of 1: at 7, bit cells flipped with their wordline
+* low at ff_hot and fs_hot, and words were lost (simulation-cost note).
+.option xtrtol=1
 .tran 100n 51u 0 11n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+wrdata health.txt all
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 wrdata sense.txt v(xcore.sae) v(xcore.xanalog.xcol.dbl0) v(xcore.xanalog.xcol.dblb0) v(xcore.xanalog.xcol.dbl1) v(xcore.xanalog.xcol.dblb1) v(xcore.xanalog.xcol.dbl2) v(xcore.xanalog.xcol.dblb2) v(xcore.xanalog.xcol.dbl3) v(xcore.xanalog.xcol.dblb3)
 rusage all

@@ -7,14 +7,10 @@ from pathlib import Path
 
 from sacra import measure
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-import lean_devices  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_CELLS = ROOT / "build" / "lean" / "kit"
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|aborted|unable to open|undefined parameter|"
                      r"no such vector|cannot open|mismatched", re.I | re.M)
-PREFIX = "lean_kit_"
 
 
 def cosim(folder, name):
@@ -28,28 +24,14 @@ def cosim(folder, name):
 
 
 def lean_kit_cells(folder, netlist):
-    """The kit's cell library, with its transistors calling copies of the kit's device subcircuits that
-    hold only the size bins these cells use, written from the model file that the corner's header names.
-    The copies take their own prefix, apart from the build's copies for the macro's own cells."""
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    models = Path(re.search(r"^\.include\s+\"?(\S*models_fet\.spice)", header, re.M)[1]).read_text().split("\n")
-    library = KIT_CELLS.read_text()
+    """The kit cells that the controller's netlist and the macro use, as the build extracted them from
+    their layouts with junction areas and gave them lean device copies (build/lean/kit)."""
     used = set(re.findall(r"(sky130_fd_sc_hd__\w+)\s*$", Path(netlist).read_text() + (ROOT / "spice" / "sacra_macro.sp").read_text(), re.M))
-    bodies = [re.search(rf"^\.subckt {cell} .*?^\.ends", library, re.M | re.S | re.I)[0] for cell in sorted(used)
-              if re.search(rf"^\.subckt {cell} ", library, re.M | re.I)]
-    cells = folder / "kit_cells_used.spice"
-    cells.write_text("\n".join(bodies) + "\n")
-    sizes = lean_devices.device_sizes([cells])
-    copies = [line for device in sorted(sizes) for line in lean_devices.lean_copy(models, device, sizes[device], PREFIX)]
-
-    # The cells in use call the copies; the rest of the library stays as the kit wrote it.
-    for body in bodies:
-        lean = body
-        for device in sizes:
-            lean = re.sub(rf"(?m)^(x\S* .* ){device}(?= )", lambda found: found[1] + lean_devices.lean_name(device, PREFIX), lean, flags=re.I)
-        library = library.replace(body, lean)
+    missing = [cell for cell in sorted(used) if not (KIT_CELLS / f"{cell}.spice").exists()]
+    if missing:
+        sys.exit(f"{Path(sys.argv[0]).stem}: no built netlist for {' '.join(missing)} in {KIT_CELLS}")
     path = folder / "kit_cells.spice"
-    path.write_text("* Kit cells with lean device copies, written by benches/current.py\n" + library + "\n" + "\n".join(copies) + "\n")
+    path.write_text("".join((KIT_CELLS / f"{cell}.spice").read_text() for cell in sorted(used)))
     return path
 
 
@@ -85,6 +67,8 @@ def main():
     cosim(folder, "ctrl_host")
     simulate(folder, "analog", ["ctrl_host.inc", ROOT / "benches" / "current_analog.inc"])
     analog = measure.read_table(analog_path)
+    failed = measure.main(["health", str(folder / "health.txt"), "--array", "xcore.xanalog.xarr", "--column", "xcore.xanalog.xcol",
+                           "--vdd", os.environ["SIGNOFF_VDD"], "--accesses", "0"])
     done = first_edge(analog, "v(ramp_done)")
 
     # CONTROLLER AS KIT CELLS, SAME SEQUENCE
@@ -102,7 +86,7 @@ def main():
 
     # SUPPLY SHARES AND SUM
     window = ["--node", "supply", "--sign", "-1", "--start", "v(ctl_ramp_run)", "--stop", "v(ramp_done)"]
-    failed = measure.main(["current", str(analog_path), "--name", "analog_ua"] + window)
+    failed |= measure.main(["current", str(analog_path), "--name", "analog_ua"] + window)
     failed |= measure.main(["current", str(logic_path), "--name", "logic_ua"] + window)
     failed |= measure.main(["current", str(analog_path), str(logic_path)] + window)
     return failed

@@ -11,15 +11,16 @@
 .include macro_pins.inc
 .include macro_host.inc
 .include probe_cells.inc
+.include health.inc
 
 * Forced 10 us ramp. The host keeps hold high, so the domain stays up after the readout.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf) v(ctl_wl_n0)
 * The step limit stays under the co-simulation output delay. The event-driven parts
-* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
-* as in the analog-only benches.
-.option xtrtol=7
+* keep XSPICE's truncation tolerance of 1: at 7, bit cells flipped with their wordline
+* low at ff_hot, and one sample read 8 bits wrong (simulation-cost note).
+.option xtrtol=1
 .tran 100n 38u 0 11n
 
 .control
@@ -32,6 +33,7 @@ run
 meas tran first_access when v(ctl_wl_n0)=0.85 fall=1
 meas tran domain_peak_v max v(vpuf) from=$&first_access
 
+wrdata health.txt all
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 linearize
 wrdata cells.txt all

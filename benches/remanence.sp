@@ -9,6 +9,8 @@
 .include clock_logic.inc
 .include macro_pins.inc
 .include macro_host.inc
+.include probe_cells.inc
+.include health.inc
 
 * The host resets the macro in HOLD through an open drain on rst_n, against the 1k of the
 * power-on reset source.
@@ -28,6 +30,7 @@ sreset rst_n 0 host_reset 0 reset_drain
 set wr_singlescale
 set wr_vecnames
 run
+wrdata health.txt all
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 * The domain held up after the last readout: an analog figure that the mismatch moves.
 meas tran vpuf_v find v(vpuf) at=114u
