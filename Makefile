@@ -10,11 +10,11 @@ BENCH ?= ramp10
 CORNER ?= tt
 CONFIG ?= signoff/sacra.toml
 
-.PHONY: all build netlists views symbols test sim signoff long plots clean
+.PHONY: all build netlists views symbols model test sim signoff long plots clean enroll powerup
 
 all: build
 
-build: netlists views gates
+build: netlists views gates model
 
 include scripts/logic.mk
 
@@ -44,6 +44,15 @@ signoff: build
 long: build
 	signoff sim benches/long.toml $(BENCH) --corner $(CORNER)
 
+# Enrollment on the model at tt for two mismatch draws, then one transistor power-up of each draw at
+# TEMP (C).
+TEMP ?= -40
+enroll: build
+	signoff sim benches/long.toml enroll --corner tt --samples 2
+
+powerup: build
+	SACRA_TEMP=$(TEMP) signoff sim benches/long.toml powerup_once --corner tt --samples 2
+
 # The datasheet plot, from the ramp runs of the last whole sign-off (needs the plot extra:
 # python3 -m pip install -e '.[plot]').
 plots:
@@ -68,3 +77,10 @@ build/cosim/%.sv build/cosim/%.inc: benches/gen_cosim.py
 build/cosim/%.vvp: build/cosim/%.sv rtl/sacra_ctrl.sv benches/sacra_host.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(if $(findstring remanence,$*),-DREMANENCE) $(if $(findstring readout,$*),-DREADOUT) -s $*_cosim -o $@ \
 	  $(SC_HD_VERILOG)/primitives.v $(SC_HD_VERILOG)/sky130_fd_sc_hd.v rtl/sacra_ctrl.sv benches/sacra_host.sv $<
+
+# REAL-NUMBER MODEL
+model: build/model/sacra_model.vvp
+
+build/model/sacra_model.vvp: rtl/sacra_model.sv benches/sacra_model_run.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s sacra_model_run -o $@ $^
