@@ -39,7 +39,7 @@ def main():
     (folder / "header_run.spice").write_text(characterise.header_at(header, temperature))
     (folder / "steady.spice").write_text(characterise.steady_library(header, netlist)[1])
     deck = characterise.transient_deck(f"one power-up at {temperature} C, {ramp} us", "header_run.spice",
-                                       [characterise.Domain("a", ramp, [], wire_load=False)], characterise.STOP_VOLTS,
+                                       [characterise.Domain("a", ramp, [], wire_load=False)], characterise.stop_volts(temperature),
                                        array="a", delvto=characterise.array_paths(inner))
     text = characterise.run(folder, "powerup", deck)
 

@@ -203,10 +203,11 @@ def array_nodes():
     return [f"xarr.xr{row}c{col}" for row in range(ROWS) for col in range(COLUMNS)]
 
 
-def transient_deck(label, header_name, domains, stop_volts, array=None, delvto=(), traces=None):
+def transient_deck(label, header_name, domains, stop, array=None, delvto=(), traces=None):
     """A deck that powers every domain up at once and prints each cell's nodes once the slowest domain
-    reaches stop_volts. array names the domain that the transistor array sits on, if any; delvto lists @m paths to print after the run, and traces maps a domain's tag to
-    the cells whose waveforms are written to trace_TAG.txt."""
+    reaches stop (V). array names the domain that the transistor array sits on, if any, delvto lists
+    @m paths to print after the run, and traces maps a domain's tag to the cells whose waveforms are
+    written to trace_TAG.txt."""
     slowest = max(domains, key=lambda domain: domain.ramp_us)
     lines = [f"* SACRA model characterisation, {label}",
              f'.include "{header_name}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', '.include "steady.spice"',
@@ -225,7 +226,7 @@ def transient_deck(label, header_name, domains, stop_volts, array=None, delvto=(
         saves += [f"v({node}.{side})" for node in array_nodes() for side in ("q", "qb")]
     lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
     limit = 11e-6 + 1.5 * slowest.ramp_us * 1e-6 / 0.8
-    lines += [".control", f"stop when v(vpuf_{slowest.tag}) > {stop_volts}", f"tran {MAX_STEP:.4g} {limit:.6g}",
+    lines += [".control", f"stop when v(vpuf_{slowest.tag}) > {stop:.4g}", f"tran {MAX_STEP:.4g} {limit:.6g}",
               "let last = length(time) - 1", "print time[last]"]
     lines += [f"print {name}[last]" for name in saves]
     lines += [f"print {path}" for path in delvto]
@@ -312,13 +313,16 @@ def noise_deck(library, header_name, balance, supply):
     return "\n".join(lines) + "\n"
 
 
-def noise_sigma(folder, name, library, header_name, balance, supply):
+def noise_sigma(folder, name, library, header_name, supply):
     """sigma_n in V, referred to the reference gate: the input noise integrated from NOISE_LOW_HZ to a
-    decade above the cell's own pole at its balance point. Also the pole in Hz."""
-    text = run(folder, name, noise_deck(library, header_name, balance, supply))
+    decade above the cell's own pole at its balance point, the saddle between its two states. Also the
+    pole in Hz. The cell carries no step: a balance found in the transient that comes from unequal
+    node loads has no counterpart at DC."""
+    text = run(folder, name, noise_deck(library, header_name, 0.0, supply))
     values = fit.printed_values(text, ["v(q)", "v(qb)"], name)
-    if abs(values["v(q)"] - values["v(qb)"]) > 0.01:
-        raise SimulationError(f"{name}: the operating point left the balance (q {values['v(q)']:.3f} V, qb {values['v(qb)']:.3f} V)")
+    high, low = max(values.values()), min(values.values())
+    if high - low > supply / 4 or low < 0.05 * supply or high > 0.95 * supply:
+        raise SimulationError(f"{name}: the operating point is not the saddle between the two states (q {values['v(q)']:.3f} V, qb {values['v(qb)']:.3f} V)")
     data = np.loadtxt(folder / "noise.txt")
     frequency, output, referred = data[:, 0], data[:, 1], data[:, 2]
     gain = output / referred
@@ -349,7 +353,15 @@ def resolution_supply(table, tag, searches, found):
 
 # ONE TEMPERATURE
 
-STOP_VOLTS = 0.8                                   # every cell has resolved well below this
+# Domain voltage of the slowest ramp at which a transient stops, by temperature. Cells next to their
+# balance split by a tenth of the domain at about 0.8 V at -40 C, 0.53 V at 25 C and 0.44 V at 85 C
+# (model bench at tt), and every cell has resolved about 0.15 V above that.
+STOP_VOLTS = {-40: 0.95, 25: 0.8, 85: 0.6}
+
+
+def stop_volts(temperature):
+    points = sorted(STOP_VOLTS)
+    return float(np.interp(temperature, points, [STOP_VOLTS[point] for point in points]))
 
 
 class Result:
@@ -434,7 +446,8 @@ def characterise(folder, header, netlist, temperature, ramps, array=None, extra_
     domains = [Domain(tag_of[ramp], ramp, cells_of(coarse), wire_load=ramp != array) for ramp in ramps]
     delvto = [steady_path(domain.tag, index, device) for domain in domains for index in range(len(domain.cells))
               for device in fit.DEVICES]
-    deck = transient_deck(f"coarse pass, {label}", header_name, domains, STOP_VOLTS, array and tag_of[array], delvto + list(extra_delvto))
+    deck = transient_deck(f"coarse pass, {label}", header_name, domains, stop_volts(temperature), array and tag_of[array],
+                          delvto + list(extra_delvto))
     coarse_text = run(folder, f"coarse_{header_name[7:-6]}", deck)
     cpu.append(cpu_seconds(coarse_text))
     offsets = [own_offset(coarse_text, domain.cells, domain.tag, steady_path) for domain in domains]
@@ -447,7 +460,7 @@ def characterise(folder, header, netlist, temperature, ramps, array=None, extra_
     # FINE PASS
     domains = [Domain(tag_of[ramp], ramp, cells_of(plans[ramp])) for ramp in ramps]
     traces = {domain.tag: range(len(plans[domain.ramp_us][0].steps)) for domain in domains}
-    deck = transient_deck(f"fine pass, {label}", header_name, domains, STOP_VOLTS, traces=traces)
+    deck = transient_deck(f"fine pass, {label}", header_name, domains, stop_volts(temperature), traces=traces)
     fine_text = run(folder, f"fine_{header_name[7:-6]}", deck)
     cpu.append(cpu_seconds(fine_text))
     results = []
@@ -461,6 +474,6 @@ def characterise(folder, header, netlist, temperature, ramps, array=None, extra_
         result.supply = resolution_supply(table, domain.tag, plan, rows)
 
         # NOISE
-        result.sigma_noise, result.pole = noise_sigma(folder, f"noise_{result.name}", library, header_name, -result.offset, result.supply)
+        result.sigma_noise, result.pole = noise_sigma(folder, f"noise_{result.name}", library, header_name, result.supply)
         results.append(result)
     return results, coarse_text, cpu, max(offset for offset, _ in offsets), cell, nominal

@@ -1,0 +1,33 @@
+# Model characterisation cost
+
+The model bench characterises the cell side by side: rows of steady cells (the kit's devices with their mismatch term removed and a threshold shift added) sit on a regulated domain, each with a known delvto step on the device being weighed, and one transient shows which cells resolve to 1. A coarse pass and a fine pass give every balance, so a grid point costs two transients. Both ramps of one temperature share those two transients, each on its own ramp generator and regulator. The agreement bench puts its transistor array on the domain of the coarse pass.
+
+## Time step
+
+A power-up holds its cells near their metastable point for several microseconds, and the outcome of a cell near its balance follows the largest time step. We compared the coarse pass at tt against the same deck at a 20 ns limit, the step of the uniqueness bench (development runs, schematic):
+
+| Limit | Temperature | Time points | CPU | Cells that changed side |
+|---|---|---|---|---|
+| 250 ns | 25 C, 50 us | 235 | 5.3 s | 0 of 201 (against 32 s at 20 ns) |
+| 250 ns | -40 C, 90 and 50 us | - | 42 s | the reference row flipped seven times between -48 and +32 mV |
+| 100 ns | -40 C, 90 and 50 us | 746 | 56 s | 41 of 402, three in the 90 us domain |
+| 50 ns | -40 C, 90 and 50 us | 1435 | 79 s | 5 of 402, all in the 50 us domain above 0.8 V |
+| 20 ns | -40 C, 90 and 50 us | 3480 | 125 s | reference |
+
+At 50 ns the 50 us domain at -40 C placed cells up to 4 mV from their balance on the wrong side. A pull-up weighs about 15 to 23 times the reference, so its flip lies near 1.3 mV, and an error of that size moves the weight by a fifth. Starting the faster ramp later, so that both domains reach the stop together, did not help: at 50 ns the same domain still misplaced five cells. A tighter truncation tolerance (trtol 1) with a 250 ns limit misplaced 50. The decks therefore keep the 20 ns limit, and every transient is tmax-bound, so its cost is its simulated time.
+
+Cells within about 0.5 mV of their balance can still land on either side from one pass to the next (the zero step of the reference row at 25 C read 1 in the coarse pass and 0 in the fine pass). The fit takes the split that misplaces the fewest cells in a row and refuses a row with more than two misplaced.
+
+## Stop voltage
+
+A transient stops when its slowest domain reaches a voltage that depends on temperature: 0.95 V at -40 C, 0.8 V at 25 C and 0.6 V at 85 C. The cells next to their balance split by a tenth of the domain at 0.78 to 0.85 V at -40 C, 0.53 V at 25 C and 0.32 to 0.44 V at 85 C (model bench, tt). At -40 C the 50 us domain still had cells 16 mV from their balance only 40 mV apart at 0.78 V, so the 90 us domain alone sets the stop and the 50 us domain runs on to about 1.4 V, where at 20 ns no resolved cell moved.
+
+## Cost
+
+| Bench | Transients | CPU a run at tt | Runs in CI | Sum |
+|---|---|---|---|---|
+| model | 6 (two a temperature) | 6.5 min | 5 | 33 min |
+| agreement | 6, the array in the coarse three | 5.3 min | 10 | 53 min |
+| fault bitcell_node_load | the model again | 6.5 min | 5 | 33 min |
+
+That is about 119 CPU-min against the budget of 60 CPU-min for the three, so the budget is not met. The -40 C pair takes 55% of a model run, and the array's coarse transients (with the kit's whole device subcircuits, 1536 instances) take 70% of an agreement run. The cuts not yet made are the lean device copies for the array, fewer cells in the fine pass (24 steps a weight hold the fitting error under 2%), and a bench split that the locked figure names do not allow.
