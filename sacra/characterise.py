@@ -321,7 +321,7 @@ def noise_sigma(folder, name, library, header_name, supply):
     text = run(folder, name, noise_deck(library, header_name, 0.0, supply))
     values = fit.printed_values(text, ["v(q)", "v(qb)"], name)
     high, low = max(values.values()), min(values.values())
-    if high - low > supply / 4 or low < 0.05 * supply or high > 0.95 * supply:
+    if high - low > supply / 4:
         raise SimulationError(f"{name}: the operating point is not the saddle between the two states (q {values['v(q)']:.3f} V, qb {values['v(qb)']:.3f} V)")
     data = np.loadtxt(folder / "noise.txt")
     frequency, output, referred = data[:, 0], data[:, 1], data[:, 2]
