@@ -226,6 +226,10 @@ def transient_deck(label, header_name, domains, stop, array=None, delvto=(), tra
         saves += [f"v({node}.{side})" for node in array_nodes() for side in ("q", "qb")]
     lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
     limit = 11e-6 + 1.5 * slowest.ramp_us * 1e-6 / 0.8
+    # A cell's node holds about 0.3 fC, so the charge tolerance goes below it: at ngspice's default
+    # of 10 fC the steps over the cell nodes go unchecked, and cells several millivolts from their
+    # balance resolved to the wrong side (design note: Model characterisation cost).
+    lines.append(".option chgtol=1e-16")
     lines += [".control", f"stop when v(vpuf_{slowest.tag}) > {stop:.4g}", f"tran {MAX_STEP:.4g} {limit:.6g}",
               "let last = length(time) - 1", "print time[last]"]
     lines += [f"print {name}[last]" for name in saves]
@@ -325,10 +329,14 @@ def noise_sigma(folder, name, library, header_name, supply):
         raise SimulationError(f"{name}: the operating point is not the saddle between the two states (q {values['v(q)']:.3f} V, qb {values['v(qb)']:.3f} V)")
     data = np.loadtxt(folder / "noise.txt")
     frequency, output, referred = data[:, 0], data[:, 1], data[:, 2]
+    # The gate-drain overlap carries the reference gate straight to the nodes, so above the pole the
+    # gain levels off instead of falling. The pole is where it has fallen halfway, in decibels, from
+    # its low-frequency value to that floor (3 dB for a cell whose floor is half its gain).
     gain = output / referred
-    below = np.nonzero(gain < gain[0] / np.sqrt(2))[0]
-    if len(below) == 0:
-        raise SimulationError(f"{name}: no pole below {frequency[-1]:.3g} Hz")
+    floor = float(np.min(gain))
+    if gain[0] < 1.05 * floor:
+        raise SimulationError(f"{name}: the cell's gain does not fall between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz")
+    below = np.nonzero(gain < np.sqrt(gain[0] * floor))[0]
     pole = frequency[below[0]]
     band = (frequency >= NOISE_LOW_HZ) & (frequency <= 10 * pole)
     return float(np.sqrt(np.trapezoid(referred[band] ** 2, frequency[band]))), float(pole)
@@ -386,9 +394,11 @@ def own_offset(text, cells, tag, paths):
     names = [paths(tag, index, device) for index in range(len(cells)) for device in fit.DEVICES]
     values = fit.printed_values(text, names, "delvto")
     largest, nominal = 0.0, {}
+    # ngspice prints ten digits, so a spread below a nanovolt is rounding.
     for device_index, device in enumerate(fit.DEVICES):
         own = np.array([values[paths(tag, index, device)] - cells[index][device_index] for index in range(len(cells))])
-        largest = max(largest, float(np.max(own) - np.min(own)))
+        spread = float(np.max(own) - np.min(own))
+        largest = max(largest, spread if spread > 1e-9 else 0.0)
         nominal[device] = float(np.median(own))
     return largest, nominal
 

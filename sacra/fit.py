@@ -12,7 +12,7 @@ REFERENCE_STEP = 0.020                            # V above and below the balanc
 COARSE_REFERENCE = (0.0,) + tuple(sign * 1e-3 * step for step in (0.5, 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64, 96, 128,
                                                                   192, 256, 384, 512)
                                    for sign in (1, -1))
-COARSE_DEVICE = tuple(sign * 0.625e-3 * 2 ** power for power in range(11) for sign in (1, -1))
+COARSE_DEVICE = tuple(sign * 0.15625e-3 * 2 ** power for power in range(13) for sign in (1, -1))
 COARSE_LINEARITY = tuple(sign * 0.625e-3 * 4 ** power for power in range(6) for sign in (1, -1))
 FINE_REFERENCE = 12
 FINE_WEIGHT = 24
@@ -96,6 +96,8 @@ def weight_range(passes, balance_low, balance_high):
             low, high = flip(search.steps, found, search.name)
         except NoFlip:
             continue
+        if low < 0 < high:
+            raise FitError(f"{search.name}: the flip lies between {low * 1e3:.4g} and {high * 1e3:.4g} mV, so the weight is beyond the steps")
         weights = [-distance / step for distance in distances for step in (low, high)]
         ranges.append((min(weights), max(weights)))
     if not ranges:
