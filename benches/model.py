@@ -43,10 +43,11 @@ def main():
         for result in found:
             results[result.name] = result
             report(result)
+    print(f"noise_band_bottom_hz = {characterise.NOISE_LOW_HZ:.4g}")
     print(f"own_offset_mv = {max(offsets) * 1e3:.4g}")
     if max(offsets) > 0:
         raise fit.FitError(f"a characterisation device carries its own offset of {max(offsets) * 1e3:.4g} mV")
-    sigmas = [kit_sigma for kit_sigma in sigmas_of(cell)]
+    sigmas = sigmas_of(cell)
     linearity = max(fit.linearity_error(result.weights, result.linearity, sigmas) for result in results.values())
     print(f"linearity_error = {linearity:.4g}")
 
