@@ -330,14 +330,15 @@ def noise_sigma(folder, name, library, header_name, supply):
     data = np.loadtxt(folder / "noise.txt")
     frequency, output, referred = data[:, 0], data[:, 1], data[:, 2]
     # The gate-drain overlap carries the reference gate straight to the nodes, so above the pole the
-    # gain levels off instead of falling. The pole is where it has fallen halfway, in decibels, from
-    # its low-frequency value to that floor (3 dB for a cell whose floor is half its gain).
-    gain = output / referred
-    floor = float(np.min(gain))
-    if gain[0] < 1.05 * floor:
-        raise SimulationError(f"{name}: the cell's gain does not fall between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz")
-    below = np.nonzero(gain < np.sqrt(gain[0] * floor))[0]
-    pole = frequency[below[0]]
+    # gain levels off at a floor instead of falling, and in a cell that splits at a few tens of
+    # millivolts it rises to it. The pole is where the gain has moved halfway, in decibels, from its
+    # low-frequency value to that level (3 dB for a cell whose floor is half its gain).
+    gain = np.log(output / referred)
+    level = gain[np.argmax(np.abs(gain - gain[0]))]
+    if abs(level - gain[0]) < np.log(1.05):
+        raise SimulationError(f"{name}: the cell's gain is flat from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    moved = np.nonzero(np.abs(gain - gain[0]) > abs(level - gain[0]) / 2)[0]
+    pole = frequency[moved[0]]
     band = (frequency >= NOISE_LOW_HZ) & (frequency <= 10 * pole)
     return float(np.sqrt(np.trapezoid(referred[band] ** 2, frequency[band]))), float(pole)
 

@@ -55,16 +55,39 @@ Row ramp_current is the sum of two runs at tt (architecture, Benches): the analo
 
 The plot is written by `scripts/plot_ramps.py` from the vpuf records of the ramp10, ramp50 and ramp90 runs at tt of the CI run of commit 7fc5d8b (schematic). The pre-load now stays on until ERASE, so the 10 us code shows only the overshoot at the end of the ramp, which falls inside SETTLE: end_peak_v 1.548 V at tt and 1.531 to 1.548 V over the five corners.
 
+## Model and enrollment
+
+`rtl/sacra_model.sv` gives each cell's power-up outcome from the threshold shifts (delvto) of its six devices. Cell i powers up to 1 when
+
+    s_i = sum_k a_k(T, t_r) d_ik + b(T, t_r) + sigma_n(T, t_r) z_i > 0
+
+with z_i a seeded normal draw for each power-up. s is in volts at the gate of the side-A pull-down, whose weight is 1. The model draws d_ik from the kit's whole mismatch expression, which multiplies the NMOS draw by a size factor (2.57 for the pull-down and 4.15 for the access device), and a unit test holds each device type's sigma within 15% of the delvto read from one transistor run of the array (`tests/cases/array_delvto.txt`).
+
+The coefficients come from the model bench at each corner's process and supply, at the grid points that the rows use:
+- The cells sit side by side on regulated domains, each domain with its own ramp generator and regulator as in the macro. Every cell is nominal except for one known delvto step, and one transient shows which cells resolve to 1. A coarse and a fine pass make two transients for each temperature, which both of its ramps share.
+- The cells use copies of the kit's device subcircuits with the mismatch term removed and a shift parameter added, written in the run from the model files of the corner. The bench prints their largest own offset (`own_offset_mv`), which must be 0.
+- b is minus the balance of the reference device alone. Each a_k comes from the balance of device k with the reference held 20 mV above its balance. A pass 20 mV below checks linearity (`linearity_error`, the largest difference times the device's sigma over the cell's spread). An access device only leaks, so it flips the cell from one side only, and its weight then comes from the pass below.
+- sigma_n is an estimate from `.noise`, not a transient. The steady cell sits at its saddle point with the domain held at the voltage where the cells next to their balance split by a tenth of it in the fine pass. The input noise, referred to the reference gate, is integrated from 1 kHz to a decade above the cell's own pole. The ramp therefore acts only through that operating point. The bench prints sigma_n, that voltage, the pole and the band at each grid point.
+
+The FHD of a condition is the mean over 16 model chips and 21 power-ups of the distance to the enrolled response, which is the bitwise majority of 21 power-ups at 25 C with the 50 us ramp.
+
+The agreement bench powers one regulated array with its own mismatch draw up on transistors at 25 C (50 us), -40 C (90 us) and 85 C (10 us), with the array on the domain of the coarse pass. The model, noise term off, reads every device's delvto from that run.
+
+Enrollment (`make enroll`) runs the characterisation at tt over the whole grid (-40, 25 and 85 C, 10, 50 and 90 us), interpolates the coefficients linearly in temperature and sweeps the model from -40 to 85 C in 5 C steps. Below 25 C, t_cold is one above the highest temperature of the run of points from -40 C up where the 90 us ramp beats 50 us. Above 25 C, t_hot is one below the lowest temperature of the run of points from 85 C down where the 10 us ramp beats 50 us. A ramp beats 50 us only where its FHD is lower by more than one standard error of an FHD over the chips and power-ups, so where two ramps give the same FHD the enrollment ramp stays. The bench prints both thresholds, their codes (temp_code is signed, 1 C per LSB) and the FHD curve.
+
 ## Using it
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with d_cosim and Icarus support, xschem, Icarus Verilog, Yosys and the sign-off command `signoff`, which judges every row of the specification. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints.
 
-Set-up and main run:
+Set-up, then enrollment and one power-up, which take minutes:
 
 ```
 python3 -m pip install -e '.[test]'
-make build && signoff run signoff/sacra.toml
+make enroll
+make powerup TEMP=-40
 ```
+
+`make enroll` characterises the model over the whole grid at tt for two mismatch draws, sets the thresholds and keeps each draw's enrolled response under `build/enroll/`. `make powerup` powers the same two arrays up once on transistors at tt, at the temperature TEMP with the ramp that the thresholds pick, and prints each 256-bit response and its FHD to the enrolled one. The whole sign-off is `make build && signoff run signoff/sacra.toml`.
 
 Tests:
 
@@ -81,8 +104,9 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 | `xschem/` | leaf cells: bit cell, precharge, wordline driver, column mux, sense amplifier, write driver, ramp generator, error amplifier, output stage |
 | `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, analog top, macro top |
 | `rtl/sacra_ctrl.sv` | controller |
-| `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host and the current bench's two runs (`current.py`) |
-| `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current |
+| `rtl/sacra_model.sv` | real-number power-up model, run by `benches/sacra_model_run.sv` in Icarus |
+| `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host, the current bench's two runs (`current.py`), and the model's command benches (`model.py`, `agreement.py`, `enroll.py`, `powerup_once.py`) |
+| `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current; the model's characterisation decks (`characterise.py`), fitting (`fit.py`) and runs (`model.py`) |
 | `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the datasheet plot (`make plots`) |
 | `doc/` | design review table, design notes, the record of long runs and the ramp plot |
 
