@@ -118,7 +118,7 @@ def flip(steps, outcomes, name="row"):
     """The two neighbouring steps between which the outcome changes, and whether it rises. Cells left
     unresolved are skipped. Cells within a fraction of a millivolt of the balance can resolve either way
     from one run to the next, so the split that misplaces the fewest cells is taken, and a row with more
-    than NOISY_CELLS misplaced is refused."""
+    than NOISY_CELLS or a tenth of its cells misplaced is refused."""
     if len(steps) != len(outcomes):
         raise FitError(f"{name}: {len(steps)} steps but {len(outcomes)} outcomes")
     for outcome in outcomes:
@@ -138,7 +138,7 @@ def flip(steps, outcomes, name="row"):
             if best is None or errors < best[0]:
                 best = (errors, index)
     errors, index = best
-    if errors > NOISY_CELLS:
+    if errors > max(NOISY_CELLS, len(known) // 10):
         pattern = "".join(str(value) for value in values)
         raise FitError(f"{name}: no single flip fits the row ({pattern}), {errors} cells misplaced, so the cell is not monotonic in this device")
     return known[index - 1][0], known[index][0]

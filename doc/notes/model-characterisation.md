@@ -2,19 +2,21 @@
 
 The model bench characterises the cell side by side: rows of steady cells (the kit's devices with their mismatch term removed and a threshold shift added) sit on a regulated domain, each with a known delvto step on the device being weighed, and one transient shows which cells resolve to 1. A coarse pass and a fine pass give every balance, so a grid point costs two transients. Both ramps of one temperature share those two transients, each on its own ramp generator and regulator. The agreement bench puts its transistor array on the domain of the coarse pass.
 
-## Time step
+## Time step and charge tolerance
 
-A power-up holds its cells near their metastable point for several microseconds, and the outcome of a cell near its balance follows the largest time step. We compared the coarse pass at tt against the same deck at a 20 ns limit, the step of the uniqueness bench (development runs, schematic):
+A power-up holds its cells near their metastable point for several microseconds, and the outcome of a cell near its balance followed the largest time step. We compared the coarse pass at tt against the same deck at a 20 ns limit, the step of the uniqueness bench (development runs, schematic, ngspice's default charge tolerance):
 
 | Limit | Temperature | Time points | CPU | Cells that changed side |
 |---|---|---|---|---|
 | 250 ns | 25 C, 50 us | 235 | 5.3 s | 0 of 201 (against 32 s at 20 ns) |
 | 250 ns | -40 C, 90 and 50 us | - | 42 s | the reference row flipped seven times between -48 and +32 mV |
 | 100 ns | -40 C, 90 and 50 us | 746 | 56 s | 41 of 402, three in the 90 us domain |
-| 50 ns | -40 C, 90 and 50 us | 1435 | 79 s | 5 of 402, all in the 50 us domain above 0.8 V |
+| 50 ns | -40 C, 90 and 50 us | 1435 | 79 s | 5 of 402, all in the 50 us domain |
 | 20 ns | -40 C, 90 and 50 us | 3480 | 125 s | reference |
 
-At 50 ns the 50 us domain at -40 C placed cells up to 4 mV from their balance on the wrong side. A pull-up weighs about 15 to 23 times the reference, so its flip lies near 1.3 mV, and an error of that size moves the weight by a fifth. Starting the faster ramp later, so that both domains reach the stop together, did not help: at 50 ns the same domain still misplaced five cells. A tighter truncation tolerance (trtol 1) with a 250 ns limit misplaced 50. The decks therefore keep the 20 ns limit, and every transient is tmax-bound, so its cost is its simulated time.
+A pull-up weighs 15 to 23 times the reference, so its flip lies near 1 mV, and an error of a few millivolts in the reference moves its weight by a fifth. Starting the faster ramp later, so that both domains reach the stop together, did not help at 50 ns, and a truncation tolerance of 1 with a 250 ns limit misplaced 50 cells.
+
+At ss_cold the fine pass at -40 C then misplaced cells even at 20 ns: rows such as 111000000010000000010100 in the 50 us domain, several millivolts from the balance. The cause is the one of the bit-cell flip note: a cell node holds about 0.3 fC, and ngspice checks a stored charge against the larger of the charge and chgtol, 10 fC by default, so the cell nodes set no limit on the step. With chgtol at 0.1 fC the same deck gave clean rows in both domains at 20 ns (160 s against 107 s), and at 100 ns it still misplaced cells in the 90 us domain. The characterisation decks set chgtol to 0.1 fC and keep the 20 ns limit, so every transient is bound by the limit and its cost is its simulated time.
 
 Cells within about 0.5 mV of their balance can still land on either side from one pass to the next (the zero step of the reference row at 25 C read 1 in the coarse pass and 0 in the fine pass). The fit takes the split that misplaces the fewest cells in a row and refuses a row with more than two misplaced.
 
