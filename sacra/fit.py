@@ -58,12 +58,15 @@ def fine_plan(coarse, outcomes):
     balance = (balance_low + balance_high) / 2
     width = balance_high - balance_low
     # Cells within a few millivolts of the balance were misplaced at ss_cold, -40 C, where the coarse
-    # row then bracketed the wrong pair of steps, so the fine row spans at least 4 mV on each side.
-    reach = max(width, 4e-3 - width / 2)
+    # row then bracketed the wrong pair of steps, so a sparser part of the fine row reaches 4 mV past it.
+    reach = 4e-3
     # Far from 0 the coarse bracket is wider than the step, so the weight passes stand off by half the
     # bracket more, which keeps them on their own side of the balance.
     step = REFERENCE_STEP + max(0.0, width / 2 - REFERENCE_STEP / 4)
-    searches = [Search("reference", REFERENCE, 0.0, np.linspace(balance_low - reach, balance_high + reach, FINE_REFERENCE))]
+    dense = np.linspace(balance_low - width, balance_high + width, FINE_REFERENCE)
+    sparse = np.concatenate([np.linspace(balance_low - width - reach, balance_low - width, FINE_REFERENCE // 2, endpoint=False),
+                             np.linspace(balance_high + width + reach, balance_high + width, FINE_REFERENCE // 2, endpoint=False)])
+    searches = [Search("reference", REFERENCE, 0.0, np.sort(np.concatenate([dense, sparse])))]
     by_device = {}
     for search, found in zip(coarse[1:], outcomes[1:]):
         by_device.setdefault(search.device, []).append((search, found))
