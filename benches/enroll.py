@@ -94,6 +94,7 @@ def main():
             break
         t_hot = temperature - 1
     print(f"tie_margin = {max(margin.values()):.4g}")
+    print("note: a ramp replaces 50 us only where its FHD is lower by more than the tie margin, so where two ramps give the same FHD the enrollment ramp stays")
     print(f"t_cold = {t_cold}")
     print(f"t_hot = {t_hot}")
     print(f"t_cold_code = {code(t_cold)}")
