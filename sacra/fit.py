@@ -6,6 +6,7 @@ import numpy as np
 
 DEVICES = ("down_q", "down_qb", "up_q", "up_qb", "pass_q", "pass_qb")
 REFERENCE = 0                                     # side-A pull-down, a_ref = 1
+ACCESS = (4, 5)
 REFERENCE_STEP = 0.020                            # V above and below the balance
 
 # STEPS
@@ -184,6 +185,14 @@ def coefficients(fine, outcomes):
         except NoFlip:
             largest = max([abs(step) for step in search.steps] + [abs(COARSE_DEVICE[-1])])
             notes.append(f"{search.name}: no flip within {largest * 1e3:.0f} mV, |a| < {REFERENCE_STEP / largest:.3g}")
+            continue
+        except FitError as error:
+            # An access device far from its nominal threshold turns on and ties its node to the
+            # bitline, so over the coarse range its row need not be monotonic. Its weight is small
+            # and is left out, with a note.
+            if search.device not in ACCESS:
+                raise
+            notes.append(f"{error}; weight left at 0")
             continue
         target[search.device] = -(search.reference - balance) / middle(low, high)
 
