@@ -128,13 +128,13 @@ def test_outcomes_that_do_not_fill_the_searches_fail():
 
 
 def test_access_row_that_is_not_monotonic_is_left_out():
-    fine = [fit.Search("reference", 0, 0.0, [-1e-3, 1e-3]), fit.Search("pass_q_plus", 4, 0.02, [0.1, 0.2, 0.3, 0.4, 0.5, 0.6])]
-    offset, weights, _, notes = fit.coefficients(fine, [[0, 1], [1, 0, 1, 0, 1, 0]])
+    fine = [fit.Search("reference", 0, 0.0, [-1e-3, 1e-3]), fit.Search("pass_q_plus", 4, 0.02, [0.05 * step for step in range(1, 13)])]
+    offset, weights, _, notes = fit.coefficients(fine, [[0, 1], [1, 0] * 6])
     assert weights[4] == 0
     assert any("weight left at 0" in note for note in notes)
 
 
 def test_pull_up_row_that_is_not_monotonic_fails():
-    fine = [fit.Search("reference", 0, 0.0, [-1e-3, 1e-3]), fit.Search("up_q_plus", 2, 0.02, [0.1, 0.2, 0.3, 0.4, 0.5, 0.6])]
+    fine = [fit.Search("reference", 0, 0.0, [-1e-3, 1e-3]), fit.Search("up_q_plus", 2, 0.02, [0.05 * step for step in range(1, 13)])]
     with pytest.raises(FitError, match="not monotonic"):
-        fit.coefficients(fine, [[0, 1], [1, 0, 1, 0, 1, 0]])
+        fit.coefficients(fine, [[0, 1], [1, 0] * 6])
