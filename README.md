@@ -38,7 +38,7 @@ Row ramp_current is the sum of two runs at tt (architecture, Benches): the analo
 | sleep_current | at most 2 uA | sleep | 0.4224 at ff_hot (vdda 0.1032, vccd 0.3192; erase after reset 3.126 us), development run of commit b260bf5 | - | met (1 run), schematic; no value in the CI run of 7fc5d8b (see above) |
 | adaptive_cold | at most 0 | model | +0.0023 at ff_hot | -0.0005 (tt) to +0.0023 | missed at ff_hot, fs_hot and sf_cold, pending (4 runs, ss_cold not read), model |
 | adaptive_hot | at most 0 | model | -0.012 at fs_hot | -0.163 (tt) to -0.012 | met (4 runs, ss_cold not read), model |
-| model_agreement | at most 0.03 | agreement | 0.0039 at tt and ss_cold | 0.0039 to 0.0039 | met (4 runs at tt and ss_cold, six not read), model against schematic |
+| model_agreement | at most 0.03 | agreement | 0.0039 at tt, ss_cold and ff_hot | 0 to 0.0039 | met (6 runs at tt, ss_cold and ff_hot; sf_cold and fs_hot not run), model against schematic |
 | adaptive_cold_gain | stretch, at least 1.5 | model | 0.907 at ff_hot | 0.907 to 1.057 | missed (stretch rows gate nothing), model |
 | adaptive_hot_gain | stretch, at least 1.5 | model | 1.084 at fs_hot | 1.084 to 4.698 | missed at fs_hot and ff_hot, met at tt and sf_cold, model |
 | ctrl_bench, ctrl_reset, flow_* | | ctrl_bench, ctrl_reset, flow | - | - | not built yet |
@@ -85,7 +85,7 @@ Figures of the model bench at each corner (development runs, one at a corner, co
 | sf_cold | 3.16 | 5.04 | 4.88 | 2.53 | 2.04 | +0.00010 | -0.03903 | 0.998 | 2.102 | 6.2 |
 | fs_hot | 1.89 | 65.06 | 56.27 | 0.68 | 0.61 | +0.00119 | -0.01178 | 0.994 | 1.084 | 7.2 |
 
-a_up is the weight of the side-A pull-up. At tt sigma_n is 3.3 to 4.5 mV (3.9 mV at enrollment), against a cell spread of hundreds of millivolts (tens at fs_hot, 85 C). The agreement bench read fhd_error 0.0039 in both samples at tt (commit e0d7818) and at ss_cold (commit eab8b85), with the model's response 0 to 2 bits away from the transistor array's at 25 C and -40 C and 1 to 5 bits at 85 C. Its printed figure at 85 C, fhd_error_hot, read 0.0078 at tt and 0.0117 at ss_cold.
+a_up is the weight of the side-A pull-up. At tt sigma_n is 3.3 to 4.5 mV (3.9 mV at enrollment), against a cell spread of hundreds of millivolts (tens at fs_hot, 85 C). The agreement bench read fhd_error 0.0039 in both samples at tt (commit e0d7818) and at ss_cold (commit eab8b85), and 0.0039 and 0 at ff_hot (commits eab8b85 and b40fc64). The model's response lay 0 to 2 bits from the transistor array's at 25 C and -40 C, and 1 to 5 bits at 85 C (12 and 16 at ff_hot). Its printed figure at 85 C, fhd_error_hot, read 0.0039 to 0.0117.
 
 Enrollment (`make enroll`) runs the characterisation at tt over the whole grid (-40, 25 and 85 C, 10, 50 and 90 us), interpolates the coefficients linearly in temperature and sweeps the model from -40 to 85 C in 5 C steps. Below 25 C, t_cold is one above the highest temperature of the run of points from -40 C up where the 90 us ramp beats 50 us. Above 25 C, t_hot is one below the lowest temperature of the run of points from 85 C down where the 10 us ramp beats 50 us. A ramp beats 50 us only where its FHD is lower by more than one standard error of an FHD over the chips and power-ups, so where two ramps give the same FHD the enrollment ramp stays. The bench prints both thresholds, their codes (temp_code is signed, 1 C per LSB) and the FHD curve.
 
@@ -145,8 +145,8 @@ Each figure below is the wall time of one single-threaded ngspice run in the CI 
 | remanence | 2 | 115 us | - | 24.8 to 25.0 | 50 |
 | fault swap_amp_inputs | 20 | pm again on the faulted copy | - | 0.5 to 1.2 | 16 |
 | model | 5 | six transients at three temperatures, 36 to 82 us each | 7.4 | 6.2 to 7.4 (four development runs) | about 34 |
-| agreement | 10 | six transients of 16 to 82 us, the array in three | 5.4 to 5.5 | 5.4 to 6.5 (four development runs) | about 60 |
+| agreement | 10 | six transients of 16 to 82 us, the array in three | 5.4 to 5.5 | 4.5 to 6.5 (six development runs) | about 56 |
 
-The model and agreement rows are CPU minutes of development runs (the benches' own rusage of their ngspice and Icarus runs), not CI wall time. Together they are about 94 CPU-min against the 60 that the architecture's count gives them with the model fault's reruns, because every characterisation transient is bound by its 20 ns step (design note: Model characterisation cost).
+The model and agreement rows are CPU minutes of development runs (the benches' own rusage of their ngspice and Icarus runs), not CI wall time. Together they are about 90 CPU-min against the 60 that the architecture's count gives them with the model fault's reruns, because every characterisation transient is bound by its 20 ns step (design note: Model characterisation cost).
 
 The longest runs are the checkerboard at sf_cold (39 min) and the sleep bench (30 min), both over the 20 min a run. The current bench's logic run took 99 min in the CI run of be8ac66 and 23 min here: it calls lean copies of the kit's device subcircuits that hold only the size bins in use, and runs at ngspice's truncation tolerance of 7, with its logic share within 0.3 uA of the run at 1 (simulation-cost note). The access clocks set the rest: each 50 ns access of a macro run costs about 44 accepted and 15 rejected time points at the controller's output edges, and the five blocks of 64 accesses are 93% of a checker run. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).
