@@ -36,11 +36,11 @@ Row ramp_current is the sum of two runs at tt (architecture, Benches): the analo
 | adaptive_readout | at most 0 | adaptive | 0 at tt | 0 to 0 | met (2 runs), schematic |
 | ramp_current | at most 250 uA | current | 140.83 at tt (analog 123.92, logic 16.91, kit-cell controller 16 ns ahead of the co-simulated one) | - | met (1 run), schematic |
 | sleep_current | at most 2 uA | sleep | 0.4224 at ff_hot (vdda 0.1032, vccd 0.3192; erase after reset 3.126 us), development run of commit b260bf5 | - | met (1 run), schematic; no value in the CI run of 7fc5d8b (see above) |
-| adaptive_cold | at most 0 | model | +0.0023 at ff_hot | -0.0005 (tt) to +0.0023 | missed at ff_hot, fs_hot and sf_cold, pending (4 runs, ss_cold not read), model |
-| adaptive_hot | at most 0 | model | -0.012 at fs_hot | -0.163 (tt) to -0.012 | met (4 runs, ss_cold not read), model |
+| adaptive_cold | at most 0 | model | +0.0023 at ff_hot | -0.0005 (tt) to +0.0023 | missed at ff_hot, fs_hot, ss_cold and sf_cold, pending (5 runs), model |
+| adaptive_hot | at most 0 | model | -0.012 at fs_hot | -0.163 (tt) to -0.012 | met (5 runs), model |
 | model_agreement | at most 0.03 | agreement | 0.0039 at tt, ss_cold and ff_hot | 0 to 0.0039 | met (6 runs at tt, ss_cold and ff_hot; sf_cold and fs_hot not run), model against schematic |
-| adaptive_cold_gain | stretch, at least 1.5 | model | 0.907 at ff_hot | 0.907 to 1.057 | missed (stretch rows gate nothing), model |
-| adaptive_hot_gain | stretch, at least 1.5 | model | 1.084 at fs_hot | 1.084 to 4.698 | missed at fs_hot and ff_hot, met at tt and sf_cold, model |
+| adaptive_cold_gain | stretch, at least 1.5 | model | 0.817 at ss_cold | 0.817 to 1.057 | missed (stretch rows gate nothing), model |
+| adaptive_hot_gain | stretch, at least 1.5 | model | 1.084 at fs_hot | 1.084 to 4.698 | missed at fs_hot and ff_hot, met at tt, ss_cold and sf_cold, model |
 | ctrl_bench, ctrl_reset, flow_* | | ctrl_bench, ctrl_reset, flow | - | - | not built yet |
 | bias_pedestal | at least -40, at most 40 mV | ramp10 | 33.59 at fs_hot | 24.51 to 33.59 | met (5 runs), schematic |
 | bias_peak | at most 40 mV | ramp10 | 33.61 at fs_hot | 24.51 to 33.61 | met (5 runs), schematic |
@@ -76,7 +76,7 @@ The FHD of a condition is the mean over 16 model chips and 21 power-ups of the d
 
 The agreement bench powers one regulated array with its own mismatch draw up on transistors at 25 C (50 us), -40 C (90 us) and 85 C (10 us), with the array on the domain of the coarse pass. The model, noise term off, reads every device's delvto from that run.
 
-Figures of the model bench at each corner (development runs, one at a corner, coefficients from the schematic netlists). The runs at tt and ff_hot are of commit e0d7818, those at sf_cold and fs_hot of 48159a7, which changes only the rule that finds a noise pole and gives the same pole for these cells. The run at ss_cold of e0d7818 stopped at a reference row that it could not fit, and its rerun is listed in the pending rows.
+Figures of the model bench at each corner (development runs, one at a corner, coefficients from the schematic netlists). The runs at tt and ff_hot are of commit e0d7818, those at sf_cold and fs_hot of 48159a7, which changes only the rule that finds a noise pole and gives the same pole for these cells. The run at ss_cold of e0d7818 stopped at a reference row that it could not fit (cells a few millivolts from the balance on the wrong side), and the row is from a rerun of commit a916c3f, whose fine reference row reaches 4 mV past the coarse bracket.
 
 | Corner | a_up at 25 C, 50 us | -40 C, 90 us | -40 C, 50 us | 85 C, 10 us | 85 C, 50 us | cold_excess | hot_excess | cold_ratio | hot_ratio | CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -84,6 +84,7 @@ Figures of the model bench at each corner (development runs, one at a corner, co
 | ff_hot | 7.30 | 15.17 | 13.60 | 1.42 | 0.82 | +0.00227 | -0.07132 | 0.907 | 1.398 | 6.3 |
 | sf_cold | 3.16 | 5.04 | 4.88 | 2.53 | 2.04 | +0.00010 | -0.03903 | 0.998 | 2.102 | 6.2 |
 | fs_hot | 1.89 | 65.06 | 56.27 | 0.68 | 0.61 | +0.00119 | -0.01178 | 0.994 | 1.084 | 7.2 |
+| ss_cold | 22.65 | 31.94 | 29.27 | 11.32 | 6.54 | +0.00096 | -0.02226 | 0.817 | 2.376 | 9.0 |
 
 a_up is the weight of the side-A pull-up. At tt sigma_n is 3.3 to 4.5 mV (3.9 mV at enrollment), against a cell spread of hundreds of millivolts (tens at fs_hot, 85 C). The agreement bench read fhd_error 0.0039 in both samples at tt (commit e0d7818) and at ss_cold (commit eab8b85), and 0.0039 and 0 at ff_hot (commits eab8b85 and b40fc64). The model's response lay 0 to 2 bits from the transistor array's at 25 C and -40 C, and 1 to 5 bits at 85 C (12 and 16 at ff_hot). Its printed figure at 85 C, fhd_error_hot, read 0.0039 to 0.0117.
 
@@ -144,9 +145,9 @@ Each figure below is the wall time of one single-threaded ngspice run in the CI 
 | sleep | 1 | 8 us, controller as kit cells | - | 30.3 | 30 |
 | remanence | 2 | 115 us | - | 24.8 to 25.0 | 50 |
 | fault swap_amp_inputs | 20 | pm again on the faulted copy | - | 0.5 to 1.2 | 16 |
-| model | 5 | six transients at three temperatures, 36 to 82 us each | 7.4 | 6.2 to 7.4 (four development runs) | about 34 |
+| model | 5 | six transients at three temperatures, 36 to 82 us each | 7.4 | 6.2 to 9.0 (five development runs) | about 36 |
 | agreement | 10 | six transients of 16 to 82 us, the array in three | 5.4 to 5.5 | 4.5 to 6.5 (six development runs) | about 56 |
 
-The model and agreement rows are CPU minutes of development runs (the benches' own rusage of their ngspice and Icarus runs), not CI wall time. Together they are about 90 CPU-min against the 60 that the architecture's count gives them with the model fault's reruns, because every characterisation transient is bound by its 20 ns step (design note: Model characterisation cost).
+The model and agreement rows are CPU minutes of development runs (the benches' own rusage of their ngspice and Icarus runs), not CI wall time. Together they are about 92 CPU-min against the 60 that the architecture's count gives them with the model fault's reruns, because every characterisation transient is bound by its 20 ns step (design note: Model characterisation cost).
 
 The longest runs are the checkerboard at sf_cold (39 min) and the sleep bench (30 min), both over the 20 min a run. The current bench's logic run took 99 min in the CI run of be8ac66 and 23 min here: it calls lean copies of the kit's device subcircuits that hold only the size bins in use, and runs at ngspice's truncation tolerance of 7, with its logic share within 0.3 uA of the run at 1 (simulation-cost note). The access clocks set the rest: each 50 ns access of a macro run costs about 44 accepted and 15 rejected time points at the controller's output edges, and the five blocks of 64 accesses are 93% of a checker run. The memory-port strobe bench with the controller as kit cells took about 70 CPU-min at tt and stays outside CI (see the record of long runs).

@@ -30,7 +30,7 @@ CPU minutes of development runs, from each bench's own rusage of its ngspice and
 
 | Bench | Transients | CPU a run | Runs in CI | Sum |
 |---|---|---|---|---|
-| model | 6, two a temperature | 6.2 to 7.4 min (tt, ff_hot, sf_cold, fs_hot, commits e0d7818 and 48159a7) | 5 | about 34 min |
+| model | 6, two a temperature | 6.2 to 9.0 min (every corner, commits e0d7818, 48159a7 and a916c3f) | 5 | about 36 min |
 | agreement | 6, the array in the three coarse ones | 4.5 to 6.5 min (tt, ss_cold and ff_hot, both samples, commits e0d7818 to b40fc64) | 10 | about 56 min |
 
-That is about 90 CPU-min against the 60 CPU-min that the count allows the two benches and the model fault's reruns together, so the budget is not met, and a model fault aimed at a model row would add about 34. At tt the -40 C pair takes 55% of a model run, and the array's coarse transients (with the kit's whole device subcircuits, 1536 instances) take about 70% of an agreement run. The cuts not yet made are the lean device copies for the array, fewer cells in the fine pass (24 steps a weight hold the fitting error under 2%), and a split of the model bench by temperature, which the locked figure names do not allow.
+That is about 92 CPU-min against the 60 CPU-min that the count allows the two benches and the model fault's reruns together, so the budget is not met, and a model fault aimed at a model row would add about 36. At tt the -40 C pair takes 55% of a model run, and the array's coarse transients (with the kit's whole device subcircuits, 1536 instances) take about 70% of an agreement run. The cuts not yet made are the lean device copies for the array, fewer cells in the fine pass (24 steps a weight hold the fitting error under 2%), and a split of the model bench by temperature, which the locked figure names do not allow.
