@@ -4,7 +4,7 @@ Row adaptive_cold asks that the FHD to enrollment at -40 C with the adaptive sch
 
 ## What the coefficients show
 
-In this cell the pull-ups decide the power-up state. Their weight against the reference pull-down is 3 to 23, because the PMOS |Vth| of about 1 V leaves the storage nodes to be charged by the pull-ups' subthreshold current long before either pull-down conducts. The FHD of a condition follows how far its weights lie from those at enrollment. At -40 C the slower ramp moves the pull-up weight further from its enrollment value, not closer:
+In this cell the pull-ups decide the power-up state. Their weight against the reference pull-down is 0.6 to 65 over the corners and grid points, and above 1 at every enrollment, because the PMOS |Vth| of about 1 V leaves the storage nodes to be charged by the pull-ups' subthreshold current long before either pull-down conducts. The FHD of a condition follows how far its weights lie from those at enrollment. At -40 C the slower ramp moves the pull-up weight further from its enrollment value, not closer:
 
 | Corner | a_up at 25 C, 50 us | -40 C, 50 us | -40 C, 90 us | FHD 50 us | FHD 90 us | cold_excess |
 |---|---|---|---|---|---|---|
