@@ -16,9 +16,12 @@ A power-up holds its cells near their metastable point for several microseconds,
 
 A pull-up weighs 15 to 23 times the reference, so its flip lies near 1 mV, and an error of a few millivolts in the reference moves its weight by a fifth. Starting the faster ramp later, so that both domains reach the stop together, did not help at 50 ns, and a truncation tolerance of 1 with a 250 ns limit misplaced 50 cells.
 
-At ss_cold the fine pass at -40 C then misplaced cells even at 20 ns: rows such as 111000000010000000010100 in the 50 us domain, several millivolts from the balance. The cause is the one of the bit-cell flip note: a cell node holds about 0.3 fC, and ngspice checks a stored charge against the larger of the charge and chgtol, 10 fC by default, so the cell nodes set no limit on the step. With chgtol at 0.1 fC the same deck gave clean rows in both domains at 20 ns (160 s against 107 s), and at 100 ns it still misplaced cells in the 90 us domain. The characterisation decks set chgtol to 0.1 fC and keep the 20 ns limit, so every transient is bound by the limit and its cost is its simulated time.
+At ss_cold the fine pass at -40 C then misplaced cells even at 20 ns: rows such as 111000000010000000010100 in the 50 us domain, several millivolts from the balance. The cause is the one of the bit-cell flip note: a cell node holds about 0.3 fC, and ngspice checks a stored charge against the larger of the charge and chgtol, 10 fC by default, so the cell nodes set no limit on the step. With chgtol at 0.1 fC the same deck gave clean rows in both domains at 20 ns (160 s against 144 s), and at 100 ns it still misplaced cells in the 90 us domain. The characterisation decks set chgtol to 0.1 fC and keep the 20 ns limit, so every transient is bound by the limit and its cost is its simulated time.
 
-Cells within about 0.5 mV of their balance can still land on either side from one pass to the next (the zero step of the reference row at 25 C read 1 in the coarse pass and 0 in the fine pass). The fit takes the split that misplaces the fewest cells in a row and refuses a row with more than two misplaced.
+Cells within about 0.5 mV of their balance can still land on either side from one pass to the next (the zero step of the reference row at 25 C read 1 in the coarse pass and 0 in the fine pass), and at ss_cold, -40 C, cells up to 3 mV away did, so the coarse reference row bracketed the wrong pair of steps. The fit therefore:
+- takes the split that misplaces the fewest cells in a row, and refuses a row with more than two misplaced or a tenth of its cells,
+- spans the fine reference row 4 mV past the coarse bracket with sparser steps, and keeps the dense ones across the bracket, so a weight stays within 2% (unit test),
+- leaves an access device's weight at 0, with a note, where its row is not monotonic. A strongly shifted access device turns on and ties its node to the bitline, and at -40 C with the 10 us ramp (enrollment at tt) its row over the coarse range was not monotonic. A pull-up or pull-down row that is not monotonic still stops the bench.
 
 ## Stop voltage
 
