@@ -3,14 +3,15 @@ module sacra_model_run;
 
   localparam int CELLS = 256;
   localparam int DEVICES = 6;
+  localparam int CONDITIONS = 128;                // enrollment sweeps 79
 
   sacra_model #(.CELLS(CELLS), .DEVICES(DEVICES)) model ();
 
   string devices_path, conditions_path, shifts_path, draws_path, out_path;
-  string name [16];
-  real   weight [16 * DEVICES];
-  real   offset [16];
-  real   sigma_noise [16];
+  string name [CONDITIONS];
+  real   weight [CONDITIONS * DEVICES];
+  real   offset [CONDITIONS];
+  real   sigma_noise [CONDITIONS];
   int    conditions, chips, powerups, seed;
   int    in, out, got;
 
@@ -46,7 +47,7 @@ module sacra_model_run;
       got = $fscanf(in, "%s %f %f %f %f %f %f %f %f\n", label, a0, a1, a2, a3, a4, a5, b, sigma);
       if (got <= 0) break;
       if (got != 9 || sigma < 0.0) fail({"bad condition line in ", conditions_path});
-      if (conditions == 16) fail("more than 16 conditions");
+      if (conditions == CONDITIONS) fail("too many conditions");
       name[conditions] = label;
       weight[conditions * DEVICES + 0] = a0;
       weight[conditions * DEVICES + 1] = a1;
