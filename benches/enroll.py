@@ -34,7 +34,8 @@ def interpolated(results, temperature, ramp):
 
 
 def code(temperature):
-    return f"0x{temperature & 0xff:02X}"
+    """The 8-bit pin value of a signed temperature."""
+    return temperature & 0xff
 
 
 def main():
@@ -112,7 +113,7 @@ def main():
               "curve": {str(temperature): curve[temperature] for temperature in SWEEP}}
     (output / "enrollment.json").write_text(json.dumps(record, indent=1) + "\n")
     np.savetxt(output / "delvto.txt", delvto, fmt="%.6e")
-    print(f"enrolled_response = {measure_hex(enrolled)}")
+    print(f"enrolled response: {measure_hex(enrolled)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(children.ru_utime + children.ru_stime) / 60:.4g}")
     return 0
