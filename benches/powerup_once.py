@@ -43,10 +43,11 @@ def main():
                                        array="a", delvto=characterise.array_paths(inner))
     text = characterise.run(folder, "powerup", deck)
 
-    # The enrolled response belongs to this draw only if every device carries the same delvto.
+    # The enrolled response belongs to this draw only if every device carries the same delvto, to the
+    # seven digits that the enrollment kept.
     delvto = characterise.array_delvto(text, inner)
     spread = float(np.max(np.abs(delvto - np.loadtxt(enrollment / "delvto.txt"))))
-    if spread > 1e-9:
+    if spread > 1e-6:
         raise fit.FitError(f"the array's draw differs from the enrolled one by up to {spread * 1e3:.3g} mV: use the corner and sample of make enroll")
     response = characterise.array_outcomes(text, "a")
     enrolled = np.array([int(bit) for bit in record["response"]])
