@@ -10,11 +10,11 @@ BENCH ?= ramp10
 CORNER ?= tt
 CONFIG ?= signoff/sacra.toml
 
-.PHONY: all build netlists kit lean views layout symbols test sim signoff long plots clean
+.PHONY: all build netlists kit lean views layout symbols model test sim signoff long plots clean enroll powerup
 
 all: build
 
-build: netlists views gates kit lean layout
+build: netlists views gates kit lean layout model
 
 include scripts/logic.mk
 
@@ -68,7 +68,7 @@ KIT_USERS := spice/sacra_column.sp spice/sacra_macro.sp build/gate/sacra_ctrl.sp
 
 kit: build/kit/cells.spice
 
-build/kit/cells.spice: scripts/kit_cells.py signoff/sacra.toml $(KIT_USERS)
+build/kit/cells.spice: scripts/kit_cells.py benches/views.toml $(KIT_USERS)
 	python3 scripts/kit_cells.py $(@D) $(KIT_USERS)
 
 # TESTS AND SIGN-OFF
@@ -84,6 +84,15 @@ signoff: build
 # Benches too long for CI, one corner at a time.
 long: build
 	signoff sim benches/long.toml $(BENCH) --corner $(CORNER)
+
+# Enrollment on the model at tt for two mismatch draws, then one transistor power-up of each draw at
+# TEMP (C).
+TEMP ?= -40
+enroll: build
+	signoff sim benches/long.toml enroll --corner tt --samples 2
+
+powerup: build
+	SACRA_TEMP=$(TEMP) signoff sim benches/long.toml powerup_once --corner tt --samples 2
 
 # The datasheet plot, from the ramp runs of the last whole sign-off (needs the plot extra:
 # python3 -m pip install -e '.[plot]').
@@ -109,3 +118,10 @@ build/cosim/%.sv build/cosim/%.inc: benches/gen_cosim.py
 build/cosim/%.vvp: build/cosim/%.sv rtl/sacra_ctrl.sv benches/sacra_host.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(if $(findstring remanence,$*),-DREMANENCE) $(if $(findstring readout,$*),-DREADOUT) $(if $(findstring idle,$*),-DIDLE) -s $*_cosim -o $@ \
 	  $(SC_HD_VERILOG)/primitives.v $(SC_HD_VERILOG)/sky130_fd_sc_hd.v rtl/sacra_ctrl.sv benches/sacra_host.sv $<
+
+# REAL-NUMBER MODEL
+model: build/model/sacra_model.vvp
+
+build/model/sacra_model.vvp: rtl/sacra_model.sv benches/sacra_model_run.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s sacra_model_run -o $@ $^

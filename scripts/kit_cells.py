@@ -10,7 +10,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
 LAYOUTS = KIT / "libs.ref/sky130_fd_sc_hd/mag"
 LIBRARY = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MAGICRC = KIT / "libs.tech/magic/sky130A.magicrc"
-CONFIG = Path("signoff/sacra.toml")
+CONFIG = Path("benches/views.toml")
 
 
 def used_cells(paths):
