@@ -262,3 +262,16 @@ What this shows:
 - powerup at fs_hot read the same 256 bits at 7 and at 1 in both samples, with no flip, and domain_peak_v moved by 0.04 mV. At ff_hot, 7 flipped 9 and 8 cells with their wordline low, and sample 1 read 8 bits wrong, each a cell that held 1 read as 0. In sample 2 eight cells of column 8 that held 0 flipped together in one step of 0.16 ns, all in rows that had already been read, so the readout missed them and only cell_flips shows them. At 1 both ff_hot samples read every bit with no flip, so powerup also keeps the reference, at about 1.4 times the time. checker at tt read the same 192 words at both tolerances.
 - The checker writes pull the domain lower than the reads. Its least value after the ramp was 1.4582 V at tt and 1.4455 V at ff_hot at 1, close to the 1.44 V that the plan holds from the first access to ERASE, and no row watches that low side yet.
 - checker at 1 has not been run at fs_hot, sf_cold and ss_cold yet, nor powerup at 1 at tt, ss_cold and sf_cold. checker at sf_cold took 2629 s at 7, 1.7 times its run at tt, so a run at 1 there will take about 75 min on a loaded machine, two and a half times the 30 min a run of the architecture's budget.
+
+### A tolerance of 3, and where sf_cold spends its iterations
+
+A setting between the two was tried on the merged design (lean copies, extracted core, kit cells with junction areas; trial merge of the branches, development runs, schematic, with `xtrtol=3` in the checker deck):
+
+| Bench, corner | Tolerance | Errors | strobe_split_mv | select_faults | cell_flips |
+|---|---|---|---|---|---|
+| checker, ff_hot | 3 | 0 | 1188.0 | 0 | 21 |
+| checker, fs_hot | 3 | 0 | 1080.6 | 0 | 0 |
+
+At 3, ff_hot still flipped 21 cells with their wordline low, which the reference of 1 does not, so 3 does not stand either. The sf_cold run at 3 was stopped unread.
+
+checker at sf_cold takes about twice the iterations of tt for about the same time points (307022 against 142581 at 7). The power-up alone does not show it: the powerup deck cut at 30 us, before the first access, took 9086 iterations for 2848 time points at tt and 9162 for 2847 at sf_cold (development runs of commit 00db82b, lean copies, extracted core, no mismatch). So the extra Newton iterations at sf_cold fall in the access phases, in the array, the column or its kit cells, and not in the regulator. Which node holds Newton there was not found.
