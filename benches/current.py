@@ -27,6 +27,11 @@ def lean_kit_cells(folder, netlist):
     """The kit cells that the controller's netlist and the macro use, as the build extracted them from
     their layouts with junction areas and gave them lean device copies (build/lean/kit)."""
     used = set(re.findall(r"(sky130_fd_sc_hd__\w+)\s*$", Path(netlist).read_text() + (ROOT / "spice" / "sacra_macro.sp").read_text(), re.M))
+
+    # Cells that the sign-off's netlist already includes are left out: ngspice ignores a second
+    # definition of a subcircuit but not the parameter lines inside it, and the run then failed.
+    given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    used -= set(re.findall(r"(sky130_fd_sc_hd__\w+)\.spice", given)) | set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)\s", given, re.M))
     missing = [cell for cell in sorted(used) if not (KIT_CELLS / f"{cell}.spice").exists()]
     if missing:
         sys.exit(f"{Path(sys.argv[0]).stem}: no built netlist for {' '.join(missing)} in {KIT_CELLS}")

@@ -124,9 +124,9 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 | `spice/` | levels above: array (typed out by `gen_array.py`), column periphery, regulator, its links and wire loads, analog top, macro top |
 | `rtl/sacra_ctrl.sv` | controller |
 | `rtl/sacra_model.sv` | real-number power-up model, run by `benches/sacra_model_run.sv` in Icarus |
-| `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host, the current bench's two runs (`current.py`), and the model's command benches (`model.py`, `agreement.py`, `enroll.py`, `powerup_once.py`) |
-| `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current; the model's characterisation decks (`characterise.py`), fitting (`fit.py`) and runs (`model.py`) |
-| `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the datasheet plot (`make plots`) |
+| `benches/` | ngspice testbenches, the co-simulation wrappers (`gen_cosim.py`), the memory-port host, the two-run supply benches (`current.py`, `sleep.py`), the model's command benches (`model.py`, `agreement.py`, `enroll.py`, `powerup_once.py`) and the cell views that the configurations share (`views.toml`) |
+| `sacra/` | measurements: ramp time, fractional Hamming distance, readout against probed cells, supply current, the macro decks' health figures; the model's characterisation decks (`characterise.py`), fitting (`fit.py`) and runs (`model.py`) |
+| `scripts/` | synthesis of the controller to kit cells and its SPICE netlist, the kit cells extracted from their layouts with junction areas (`make kit`), the lean device copies (`lean_devices.py`, `make lean`), the datasheet plot (`make plots`) |
 | `doc/` | design review table, design notes, the record of long runs, the ramp plot and the regulator core's layout |
 
 ## Simulation cost
