@@ -32,13 +32,15 @@ build/xschem/%.spice: xschem/%.sch
 KIT_FET_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
 LEAN_NETLISTS := $(NETLISTS)
 
-lean: build/lean/.done build/lean/kit/.done
+# The kit cells' copies sit beside the leaf cells' because the sign-off also reads a kit cell's
+# file under the library's schematic pattern, where it looks for supply sources.
+lean: build/lean/.done build/lean/.kit_done
 
 build/lean/.done: $(LEAN_NETLISTS) scripts/lean_devices.py
 	python3 scripts/lean_devices.py --models $(KIT_FET_MODELS) --out $(@D) $(LEAN_NETLISTS)
 	@touch $@
 
-build/lean/kit/.done: build/kit/cells.spice scripts/lean_devices.py
+build/lean/.kit_done: build/kit/cells.spice scripts/lean_devices.py
 	python3 scripts/lean_devices.py --models $(KIT_FET_MODELS) --out $(@D) $$(ls build/kit/sky130_fd_sc_hd__*.spice | grep -v '\.ext\.spice$$')
 	@touch $@
 

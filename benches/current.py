@@ -8,7 +8,7 @@ from pathlib import Path
 from sacra import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = ROOT / "build" / "lean" / "kit"
+KIT_CELLS = ROOT / "build" / "lean"
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|aborted|unable to open|undefined parameter|"
                      r"no such vector|cannot open|mismatched", re.I | re.M)
 
@@ -25,7 +25,7 @@ def cosim(folder, name):
 
 def lean_kit_cells(folder, netlist):
     """The kit cells that the controller's netlist and the macro use, as the build extracted them from
-    their layouts with junction areas and gave them lean device copies (build/lean/kit)."""
+    their layouts with junction areas and gave them lean device copies (build/lean)."""
     used = set(re.findall(r"(sky130_fd_sc_hd__\w+)\s*$", Path(netlist).read_text() + (ROOT / "spice" / "sacra_macro.sp").read_text(), re.M))
 
     # Cells that the sign-off's netlist already includes are left out: ngspice ignores a second
