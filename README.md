@@ -26,10 +26,10 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | ramp_50us | 42.5 to 57.5 us | ramp50 | 44.12 at ff_hot | met at tt and ff_hot, extracted, development runs of commit 74c99cd |
 | ramp_90us | 76.5 to 103.5 us | ramp90 | 79.44 at ff_hot | met at tt and ff_hot, extracted, development runs of commit 74c99cd |
 | vpuf_final | 1.44 to 1.56 V | vfinal | 1.4753 (1.4753 to 1.5145) | met in 20 samples at tt and sf_cold, extracted, development runs of commit 74c99cd |
-| loop_phase_margin | at least 45 deg | pm | 56.64 at sf_cold, 0.75 V, 100 uA | met at every corner and point, extracted (regulator core's configuration, development run of commit 74c99cd) |
-| checkerboard | 0 errors | checker | 0 at ff_hot and fs_hot | met, extracted core, CI run of 0c06afb; 0 at tt and ff_hot in development runs of commit 8b37f95 |
-| powerup_readout | 0 mismatches | powerup | 0 at tt (both samples) and ss_cold sample 1 | met, extracted core, CI run of 0c06afb; 0 at fs_hot and ff_hot (both samples) in development runs of commit 8b37f95 |
-| uniqueness | 0.40 to 0.60 | uniqueness | 0.5039 to 0.5078 | met, extracted, development run of commit 74c99cd |
+| loop_phase_margin | at least 45 deg | pm | 56.64 at sf_cold, 0.75 V, 100 uA | met at all 20 points, extracted: the regulator core's configuration read SIGNOFF PASS in the CI run of 0c06afb (zero DRC errors, LVS match, both faults caught) |
+| checkerboard | 0 errors | checker | 0 at tt, ss_cold, ff_hot and fs_hot | met, extracted core, CI run of 0c06afb; sf_cold had not ended when this was written (0 at a tolerance of 7 in a development run of commit 8b37f95) |
+| powerup_readout | 0 mismatches | powerup | 0 in the eight runs read (tt, ss_cold and ff_hot both samples, fs_hot and sf_cold sample 1) | met, extracted core, CI run of 0c06afb; fs_hot sample 2 read 0 in a development run of commit 8b37f95 |
+| uniqueness | 0.40 to 0.60 | uniqueness | 0.5039 and 0.5469 | met, extracted core, CI run of 0c06afb |
 | adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | - | not read here |
 | ramp_current | at most 250 uA | current | 159.00 at tt (analog 123.90, logic 35.59) | met, extracted core, CI run of 0c06afb |
 | sleep_current | at most 2 uA | sleep | 0.6485 at ff_hot (macro 0.1109, kit-cell controller 0.4776) | met, extracted core, CI run of 0c06afb |
@@ -40,8 +40,8 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
 | bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted, development runs of commit 74c99cd |
 | ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted, development runs of commit 74c99cd |
-| checker_select_faults, checker_cell_flips | 0 | checker | 0 at ff_hot and fs_hot | met, CI run of 0c06afb |
-| powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in the three runs read | met, CI run of 0c06afb |
+| checker_select_faults, checker_cell_flips | 0 | checker | 0 at tt, ss_cold, ff_hot and fs_hot | met, CI run of 0c06afb |
+| powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in the eight runs read | met, CI run of 0c06afb |
 | current_select_faults, current_cell_flips | 0 | current | 0 | met, CI run of 0c06afb |
 | remanence_pair | at most 2 | remanence | 16 and 19 bits (earlier design) | missed, pending |
 
@@ -121,7 +121,7 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 ## Simulation cost
 
-The clean-clone CI run of commit 0c06afb started at 05:15 with nothing else on the machine, seven whole-macro runs and one regulator-core run at a time. When this section was written, 45 min into it, the four checker runs at tt, ss_cold, ff_hot and fs_hot had taken 45 to 50 min each, checker at sf_cold was still running, and the current bench's logic run had taken 35 min of CPU. Its total wall time is not known here. Counted bottom-up from that run and the development runs (CPU minutes a run, each run on its own core, the machine full):
+The clean-clone CI run of commit 0c06afb started at 05:15 with nothing else on the machine, seven whole-macro runs and one regulator-core run at a time. When this section was written, 45 min into it, the four checker runs at tt, ss_cold, ff_hot and fs_hot had taken 45 to 50 min each, checker at sf_cold was still running, the current bench's logic run had taken 35 min of CPU, and the regulator core's configuration had ended SIGNOFF PASS after 46 min of simulation on its one core. Its total wall time is not known here. Counted bottom-up from that run and the development runs (CPU minutes a run, each run on its own core, the machine full):
 
 | Bench | Runs | Minutes a run | CPU-min |
 |---|---|---|---|
