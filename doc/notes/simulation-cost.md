@@ -275,3 +275,7 @@ A setting between the two was tried on the merged design (lean copies, extracted
 At 3, ff_hot still flipped 21 cells with their wordline low, which the reference of 1 does not, so 3 does not stand either. The sf_cold run at 3 was stopped unread.
 
 checker at sf_cold takes about twice the iterations of tt for about the same time points (307022 against 142581 at 7). The power-up alone does not show it: the powerup deck cut at 30 us, before the first access, took 9086 iterations for 2848 time points at tt and 9162 for 2847 at sf_cold (development runs of commit 00db82b, lean copies, extracted core, no mismatch). So the extra Newton iterations at sf_cold fall in the access phases, in the array, the column or its kit cells, and not in the regulator. Which node holds Newton there was not found.
+
+## Count for the design with the drawn core, the model and the reference tolerance
+
+The clean-clone CI run of commit 0c06afb (started 05:15, nothing else running, seven macro runs and the core's configuration on one more core) read, as far as it had gone at 06:15: checker 45 to 50 min a run at tt, ss_cold, ff_hot and fs_hot at the tolerance of 1, with sf_cold still running after 58 min; powerup 9 to 12 min a run; the current bench's logic run 35 min of CPU on the kit cells with junction areas (logic_ua 35.59 against 16.91 before, ramp_ua 159.00); the sleep bench 5 min; the core's configuration 46 min of simulation on its one core, SIGNOFF PASS. Counted with the development runs of the benches that had not ended, the sum is about 710 CPU-min, at least 89 min at eight runs at a time. The runs are ordered by rows, and the project's own rows come after the specification's, so remanence (two runs of about 25 min) starts last and sets the tail. The README's cost table has the count bench by bench.
