@@ -141,4 +141,4 @@ The clean-clone CI run of commit 0c06afb started at 05:15 with nothing else on t
 | regulator core's configuration | 20 pm runs, DRC, LVS, two faults | | about 25 |
 | Sum | | | about 710 |
 
-At eight runs at a time that is at least 89 min of wall time, against the architecture's 70 min, and checker at sf_cold and the current bench's logic run each take longer than the 30 min a run. The reference tolerance of 1 costs checker about 1.7 times and powerup about 1.4 times the time at 7, and the kit cells' junction areas double the logic run's time points. The cuts made (lean device copies, the sleep bench's split, the core's configuration beside the macro's, the layout fault in the core's configuration only) and the runs behind this table are in the simulation-cost note. The budget is not met, and `signoff/pending` lists it as `ci_budget`.
+At eight runs at a time that is at least 89 min of wall time, against the architecture's 70 min. In the CI run of 0c06afb the two remanence runs, as the last own rows of the macro's configuration, could start only after its 123 other runs, about 90 min in, and would have ended it near 120 min; they now have a configuration of their own (`signoff/sacra_remanence.toml`), which `.ci/run` starts beside the macro's, as it does the regulator core's. That change has not been through a whole CI run. Also, checker at sf_cold and the current bench's logic run each take longer than the 30 min a run. The reference tolerance of 1 costs checker about 1.7 times and powerup about 1.4 times the time at 7, and the kit cells' junction areas double the logic run's time points. The cuts made (lean device copies, the sleep bench's split, the core's configuration beside the macro's, the layout fault in the core's configuration only) and the runs behind this table are in the simulation-cost note. The budget is not met, and `signoff/pending` lists it as `ci_budget`.

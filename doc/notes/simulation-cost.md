@@ -279,3 +279,5 @@ checker at sf_cold takes about twice the iterations of tt for about the same tim
 ## Count for the design with the drawn core, the model and the reference tolerance
 
 The clean-clone CI run of commit 0c06afb (started 05:15, nothing else running, seven macro runs and the core's configuration on one more core) read, as far as it had gone at 06:15: checker 45 to 50 min a run at tt, ss_cold, ff_hot and fs_hot at the tolerance of 1, with sf_cold still running after 58 min; powerup 9 to 12 min a run; the current bench's logic run 35 min of CPU on the kit cells with junction areas (logic_ua 35.59 against 16.91 before, ramp_ua 159.00); the sleep bench 5 min; the core's configuration 46 min of simulation on its one core, SIGNOFF PASS. Counted with the development runs of the benches that had not ended, the sum is about 710 CPU-min, at least 89 min at eight runs at a time. The runs are ordered by rows, and the project's own rows come after the specification's, so remanence (two runs of about 25 min) starts last and sets the tail. The README's cost table has the count bench by bench.
+
+The remanence rows then moved to a configuration of their own, `signoff/sacra_remanence.toml` (the five corners of the macro, the remanence bench and its four own rows, no locked limits), which `.ci/run` starts on one core beside the macro's and the regulator core's. In the run of 0c06afb their two runs of about 28 min had not started by 66 min, since every row of the macro's limits comes before the project's own, and the run was headed for about 120 min. Started at once, they end well inside the macro's configuration. That arrangement has not been through a whole CI run yet.
