@@ -30,12 +30,12 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | checkerboard | 0 errors | checker | 0 at tt, ss_cold, ff_hot and fs_hot | met, extracted core, CI run of 0c06afb; sf_cold had not ended when this was written (0 at a tolerance of 7 in a development run of commit 8b37f95) |
 | powerup_readout | 0 mismatches | powerup | 0 in the eight runs read (tt, ss_cold and ff_hot both samples, fs_hot and sf_cold sample 1) | met, extracted core, CI run of 0c06afb; fs_hot sample 2 read 0 in a development run of commit 8b37f95 |
 | uniqueness | 0.40 to 0.60 | uniqueness | 0.5039 and 0.5469 | met, extracted core, CI run of 0c06afb |
-| adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | - | not read here |
+| adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | 87.07 and 88.67 us, 0 mismatches, both tt samples | met, extracted core, CI run of 0c06afb; select_faults and cell_flips 0 |
 | ramp_current | at most 250 uA | current | 159.00 at tt (analog 123.90, logic 35.59) | met, extracted core, CI run of 0c06afb |
 | sleep_current | at most 2 uA | sleep | 0.6485 at ff_hot (macro 0.1109, kit-cell controller 0.4776) | met, extracted core, CI run of 0c06afb |
 | adaptive_cold | at most 0 | model | +0.0022 at tt | missed, pending, model (development run of commit a5f0ec5) |
 | adaptive_hot | at most 0 | model | -0.163 at tt, -0.012 at fs_hot | met, model (development runs of commits e0d7818 to a5f0ec5) |
-| model_agreement | at most 0.03 | agreement | 0.0078 at tt sample 2 | met at tt (commit a5f0ec5), ss_cold and ff_hot (commits eab8b85, b40fc64), model against schematic |
+| model_agreement | at most 0.03 | agreement | 0.0078 at tt sample 2 | met in the four runs read at tt and ss_cold (CI run of 0c06afb, model against the extracted core's domain and the schematic array), and at ff_hot in development runs of commits eab8b85 and b40fc64; sf_cold and fs_hot not read when this was written |
 | adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 0.76 and 4.95 at tt | stretch rows gate nothing |
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
 | bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted, development runs of commit 74c99cd |
@@ -43,7 +43,7 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | checker_select_faults, checker_cell_flips | 0 | checker | 0 at tt, ss_cold, ff_hot and fs_hot | met, CI run of 0c06afb |
 | powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in the eight runs read | met, CI run of 0c06afb |
 | current_select_faults, current_cell_flips | 0 | current | 0 | met, CI run of 0c06afb |
-| remanence_pair | at most 2 | remanence | 16 and 19 bits (earlier design) | missed, pending |
+| remanence_fhd, remanence_pair | at least 0.4, at most 2 | remanence | remanence_pair 16 and 19 bits in a development run of commit c663f21 | remanence_pair missed, pending; neither row was read on this design before this was written (own configuration `signoff/sacra_remanence.toml`) |
 
 ![Domain ramp for the three codes at tt](doc/ramps.png)
 
