@@ -27,8 +27,8 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | ramp_90us | 76.5 to 103.5 us | ramp90 | 79.44 at ff_hot | met at tt and ff_hot, extracted, development runs of commit 74c99cd |
 | vpuf_final | 1.44 to 1.56 V | vfinal | 1.4753 (1.4753 to 1.5145) | met in 20 samples at tt and sf_cold, extracted, development runs of commit 74c99cd |
 | loop_phase_margin | at least 45 deg | pm | 56.64 at sf_cold, 0.75 V, 100 uA | met at all 20 points, extracted: the regulator core's configuration read SIGNOFF PASS in the CI run of 0c06afb (zero DRC errors, LVS match, both faults caught) |
-| checkerboard | 0 errors | checker | 0 at tt, ss_cold, ff_hot and fs_hot | met, extracted core, CI run of 0c06afb; sf_cold had not ended when this was written (0 at a tolerance of 7 in a development run of commit 8b37f95) |
-| powerup_readout | 0 mismatches | powerup | 0 in the eight runs read (tt, ss_cold and ff_hot both samples, fs_hot and sf_cold sample 1) | met, extracted core, CI run of 0c06afb; fs_hot sample 2 read 0 in a development run of commit 8b37f95 |
+| checkerboard | 0 errors | checker | 0 at every corner (strobe_split_mv 1100 to 1193) | met, extracted core, CI run of 0c06afb |
+| powerup_readout | 0 mismatches | powerup | 0 in all ten runs (64 cycles each) | met, extracted core, CI run of 0c06afb |
 | uniqueness | 0.40 to 0.60 | uniqueness | 0.5039 and 0.5469 | met, extracted core, CI run of 0c06afb |
 | adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | 87.07 and 88.67 us, 0 mismatches, both tt samples | met, extracted core, CI run of 0c06afb; select_faults and cell_flips 0 |
 | ramp_current | at most 250 uA | current | 159.00 at tt (analog 123.90, logic 35.59) | met, extracted core, CI run of 0c06afb |
@@ -40,8 +40,8 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
 | bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted, development runs of commit 74c99cd |
 | ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted, development runs of commit 74c99cd |
-| checker_select_faults, checker_cell_flips | 0 | checker | 0 at tt, ss_cold, ff_hot and fs_hot | met, CI run of 0c06afb |
-| powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in the eight runs read | met, CI run of 0c06afb |
+| checker_select_faults, checker_cell_flips | 0 | checker | 0 at every corner | met, CI run of 0c06afb |
+| powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in all ten runs | met, CI run of 0c06afb |
 | current_select_faults, current_cell_flips | 0 | current | 0 | met, CI run of 0c06afb |
 | remanence_fhd, remanence_pair | at least 0.4, at most 2 | remanence | remanence_pair 16 and 19 bits in a development run of commit c663f21 | remanence_pair missed, pending; neither row was read on this design before this was written (own configuration `signoff/sacra_remanence.toml`) |
 
