@@ -40,6 +40,7 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
 | bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted, development runs of commit 74c99cd |
 | ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted, development runs of commit 74c99cd |
+| readout_cycles, domain_peak | 64, at most 1.56 V | powerup | 64 in every run; 1.5300 V at ff_hot sample 1 (1.4567 to 1.5300) | met, extracted core, CI run of 0c06afb |
 | checker_select_faults, checker_cell_flips | 0 | checker | 0 at every corner | met, CI run of 0c06afb |
 | powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in all ten runs | met, CI run of 0c06afb |
 | current_select_faults, current_cell_flips | 0 | current | 0 | met, CI run of 0c06afb |
