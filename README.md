@@ -35,7 +35,7 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | sleep_current | at most 2 uA | sleep | 0.6485 at ff_hot (macro 0.1109, kit-cell controller 0.4776) | met, extracted core, CI run of 0c06afb |
 | adaptive_cold | at most 0 | model | +0.0022 at tt | missed, pending, model (development run of commit a5f0ec5) |
 | adaptive_hot | at most 0 | model | -0.163 at tt, -0.012 at fs_hot | met, model (development runs of commits e0d7818 to a5f0ec5) |
-| model_agreement | at most 0.03 | agreement | 0.0078 at tt sample 2 | met in the four runs read at tt and ss_cold (CI run of 0c06afb, model against the extracted core's domain and the schematic array), and at ff_hot in development runs of commits eab8b85 and b40fc64; sf_cold and fs_hot not read when this was written |
+| model_agreement | at most 0.03 | agreement | 0.0234 at sf_cold sample 2 (0 to 0.0234) | met in all ten runs, model with its noise off against the transistor array on the extracted core's domain, CI run of 0c06afb |
 | adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 0.76 and 4.95 at tt | stretch rows gate nothing |
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
 | bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted, development runs of commit 74c99cd |
