@@ -22,9 +22,9 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 
 | Row | Limit | Bench | Worst, where | Status, source |
 |---|---|---|---|---|
-| ramp_10us | 8.5 to 11.5 us | ramp10 | 8.628 at ff_hot (8.628 to 11.163) | met, extracted, development runs of commit 74c99cd |
-| ramp_50us | 42.5 to 57.5 us | ramp50 | 44.12 at ff_hot | met at tt and ff_hot, extracted, development runs of commit 74c99cd |
-| ramp_90us | 76.5 to 103.5 us | ramp90 | 79.44 at ff_hot | met at tt and ff_hot, extracted, development runs of commit 74c99cd |
+| ramp_10us | 8.5 to 11.5 us | ramp10 | 8.628 at ff_hot (8.628 to 11.163) | met, extracted core, CI run of 0c06afb |
+| ramp_50us | 42.5 to 57.5 us | ramp50 | 44.12 at ff_hot (44.12 to 55.65) | met, extracted core, CI run of 0c06afb |
+| ramp_90us | 76.5 to 103.5 us | ramp90 | 79.44 at ff_hot (79.44 to 100.15) | met, extracted core, CI run of 0c06afb |
 | vpuf_final | 1.44 to 1.56 V | vfinal | 1.4753 (1.4753 to 1.5145) | met in 20 samples at tt and sf_cold, extracted, development runs of commit 74c99cd |
 | loop_phase_margin | at least 45 deg | pm | 56.64 at sf_cold, 0.75 V, 100 uA | met at all 20 points, extracted: the regulator core's configuration read SIGNOFF PASS in the CI run of 0c06afb (zero DRC errors, LVS match, both faults caught) |
 | checkerboard | 0 errors | checker | 0 at every corner (strobe_split_mv 1100 to 1193) | met, extracted core, CI run of 0c06afb |
@@ -38,8 +38,8 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | model_agreement | at most 0.03 | agreement | 0.0234 at sf_cold sample 2 (0 to 0.0234) | met in all ten runs, model with its noise off against the transistor array on the extracted core's domain, CI run of 0c06afb |
 | adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 0.76 and 4.95 at tt | stretch rows gate nothing |
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
-| bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted, development runs of commit 74c99cd |
-| ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted, development runs of commit 74c99cd |
+| bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted core, CI run of 0c06afb |
+| ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted core, CI run of 0c06afb |
 | readout_cycles, domain_peak | 64, at most 1.56 V | powerup | 64 in every run; 1.5300 V at ff_hot sample 1 (1.4567 to 1.5300) | met, extracted core, CI run of 0c06afb |
 | checker_select_faults, checker_cell_flips | 0 | checker | 0 at every corner | met, CI run of 0c06afb |
 | powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in all ten runs | met, CI run of 0c06afb |
