@@ -25,7 +25,7 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | ramp_10us | 8.5 to 11.5 us | ramp10 | 8.628 at ff_hot (8.628 to 11.163) | met, extracted core, CI run of 0c06afb |
 | ramp_50us | 42.5 to 57.5 us | ramp50 | 44.12 at ff_hot (44.12 to 55.65) | met, extracted core, CI run of 0c06afb |
 | ramp_90us | 76.5 to 103.5 us | ramp90 | 79.44 at ff_hot (79.44 to 100.15) | met, extracted core, CI run of 0c06afb |
-| vpuf_final | 1.44 to 1.56 V | vfinal | 1.4753 (1.4753 to 1.5145) | met in 20 samples at tt and sf_cold, extracted, development runs of commit 74c99cd |
+| vpuf_final | 1.44 to 1.56 V | vfinal | 1.4730 (1.4730 to 1.5147, 50 runs) | met, extracted core, CI run of 0c06afb |
 | loop_phase_margin | at least 45 deg | pm | 56.64 at sf_cold, 0.75 V, 100 uA | met at all 20 points, extracted: the regulator core's configuration read SIGNOFF PASS in the CI run of 0c06afb (zero DRC errors, LVS match, both faults caught) |
 | checkerboard | 0 errors | checker | 0 at every corner (strobe_split_mv 1100 to 1193) | met, extracted core, CI run of 0c06afb |
 | powerup_readout | 0 mismatches | powerup | 0 in all ten runs (64 cycles each) | met, extracted core, CI run of 0c06afb |
