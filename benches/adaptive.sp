@@ -17,9 +17,9 @@
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf) v(ramp_sel0) v(ramp_sel1)
 * The step limit stays under the co-simulation output delay. The event-driven parts
-* would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
-* as in the analog-only benches.
-.option xtrtol=7
+* keep XSPICE's truncation tolerance of 1: at 7 a bit cell flipped with its wordline
+* low at tt in the CI run of 473db3f (simulation-cost note).
+.option xtrtol=1
 .tran 100n 150u 0 11n
 
 .control
