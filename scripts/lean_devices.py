@@ -97,6 +97,33 @@ def lean_copy(models, device, sizes, prefix="lean_"):
     return [rename.sub(prefix + model, line) if not line.startswith("*") else line for line in body]
 
 
+def merge_parallel(text):
+    """One instance with mult=N m=N for N identical devices on the same nodes (the ramp's mirror units).
+
+    ngspice multiplies every current, charge and resistance of the instance by m, and the kit divides the
+    mismatch draw by sqrt(mult), so the copy gives the same figures without mismatch and the same spread
+    with it, at a fraction of the device evaluations."""
+    lines, seen, order = logical_lines(text), {}, []
+    for line in lines:
+        name, _, rest = line.partition(" ")
+        if line[:1].lower() == "x" and re.search(r"\bmult=1 m=1\s*$", rest):
+            if rest in seen:
+                seen[rest][1] += 1
+                continue
+            seen[rest] = [name, 1]
+            order.append(rest)
+        else:
+            order.append(line)
+    out = []
+    for entry in order:
+        if entry in seen:
+            name, count = seen[entry]
+            out.append(f"{name} " + re.sub(r"\bmult=1 m=1(\s*)$", rf"mult={count} m={count}\1", entry))
+        else:
+            out.append(entry)
+    return "\n".join(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--models", required=True, help="the kit's models_fet.spice that the sign-off's header includes")
@@ -115,6 +142,7 @@ def main(argv=None):
         text = path.read_text()
         for device in sizes:
             text = re.sub(rf"(?im)^([x+].*?\s){device}(?=\s|$)", lambda found: found[1] + lean_name(device, prefix), text)
+        text = merge_parallel(text)
         copies = [line for device in sorted(sizes) for line in lean_copy(models, device, sizes[device], prefix)]
         (out / path.name).write_text(text.rstrip("\n") + "\n\n* Lean copies of the kit's FET subcircuits from "
                                      f"{args.models}, written by scripts/lean_devices.py\n" + "\n".join(copies) + "\n")
