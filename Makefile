@@ -107,7 +107,7 @@ clean:
 # CO-SIMULATION VIEWS
 # One Icarus process serves a whole deck, so each arrangement of controllers and
 # testbench host that a deck needs is its own top.
-VIEWS := ctrl_host ctrl_host_readout ctrl_host_remanence ctrl_host_idle host
+VIEWS := ctrl_host ctrl_host_readout ctrl_host_remanence ctrl_host_idle ctrl_host_settled ctrl_host_remanence_settled host
 .PRECIOUS: build/cosim/%.sv build/cosim/%.inc
 SC_HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -118,7 +118,7 @@ build/cosim/%.sv build/cosim/%.inc: benches/gen_cosim.py
 	python3 benches/gen_cosim.py $(@D)
 
 build/cosim/%.vvp: build/cosim/%.sv rtl/sacra_ctrl.sv benches/sacra_host.sv
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(if $(findstring remanence,$*),-DREMANENCE) $(if $(findstring readout,$*),-DREADOUT) $(if $(findstring idle,$*),-DIDLE) -s $*_cosim -o $@ \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(if $(findstring remanence,$*),-DREMANENCE) $(if $(findstring readout,$*),-DREADOUT) $(if $(findstring idle,$*),-DIDLE) $(if $(findstring settled,$*),-DSETTLED) -s $*_cosim -o $@ \
 	  $(SC_HD_VERILOG)/primitives.v $(SC_HD_VERILOG)/sky130_fd_sc_hd.v rtl/sacra_ctrl.sv benches/sacra_host.sv $<
 
 # REAL-NUMBER MODEL

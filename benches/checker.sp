@@ -5,15 +5,22 @@
 .include ../spice/sacra_regulator_wires.inc
 .include ../spice/sacra_array.sp
 .include ../spice/sacra_column.sp
-.include ../build/cosim/ctrl_host.inc
+.include ../build/cosim/ctrl_host_settled.inc
 .include clock_logic.inc
 .include macro_pins.inc
 .include macro_host.inc
 .include probe_cells.inc
 .include health.inc
 
-* Forced 10 us ramp: the domain is up in the least time before the pattern is written.
+* SETTLED START
+* The deck starts where a power-up with the forced 10 us ramp leaves the macro in HOLD: the
+* controller's registers (ctrl_host_settled), the domain regulated, the ramp's done latch set and
+* every cell resolved. The operating point holds the latches and releases them when the run starts.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
+.include macro_cell_ic.inc
+.ic v(xcore.xanalog.xramp.done_q)={vdd} v(xcore.xanalog.xramp.done_q_b)=0
+.ic v(sa_out0)=0 v(sa_out1)=0 v(sa_out2)=0 v(sa_out3)=0
+.nodeset v(vpuf)=1.5 v(xcore.xanalog.vramp)=0.6
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 * strobe and sense-amplifier inputs
@@ -24,7 +31,7 @@
 * keep XSPICE's truncation tolerance of 1: at 7, bit cells flipped with their wordline
 * low at ff_hot and fs_hot, and words were lost (simulation-cost note).
 .option xtrtol=1
-.tran 100n 51u 0 11n
+.tran 100n 14.5u 0 11n
 
 .control
 set wr_singlescale

@@ -38,6 +38,12 @@ ARRANGEMENTS = {
     "ctrl_host_remanence": ("sacra_ctrl_host_view",
                             [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
                              ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
+    "ctrl_host_settled": ("sacra_ctrl_host_view",
+                          [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
+                           ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
+    "ctrl_host_remanence_settled": ("sacra_ctrl_host_view",
+                                    [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
+                                     ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
     "ctrl_host_idle": ("sacra_ctrl_host_view",
                        [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
                         ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
@@ -45,6 +51,22 @@ ARRANGEMENTS = {
     "host": ("sacra_host_view",
              [("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS)], True),
 }
+
+
+# Views whose deck starts from the regulated domain: the controller starts in HOLD, with every register
+# as a power-up with the forced 10 us ramp leaves it (tests/test_settled_start.py runs that power-up).
+SETTLED = {"ctrl_host_settled", "ctrl_host_remanence_settled"}
+HOLD_START = {"state": "HOLD", "count": "12'd0", "done_sync": "1'b1", "busy": "1'b1", "bias_en": "1'b1",
+              "amp_en": "1'b1", "clamp": "1'b0", "preload_en": "1'b1", "ramp_arm": "1'b0", "ramp_run": "1'b1",
+              "bl_hold": "1'b0", "ramp_sel": "2'b01", "access": "1'b0", "write": "1'b0", "sensed": "1'b0",
+              "col": "4'b0000", "wl_rise": "1'b0", "wl_fall": "1'b0", "row_high": "4'b0001", "row_low": "4'b0001",
+              "write_low": "1'b0", "wdata": "4'b0000", "dout": "4'b0000", "dout_valid": "1'b0", "reset_sync": "2'b11"}
+# The registers stay forced until after the deck's reset pulse (rst_n high at 126 ns), between clock edges.
+HOLD_RELEASE_NS = 210
+# d_cosim holds every output at 0 through the operating point and until the first change comes out after
+# its delay, so the outputs that are high in HOLD pass the bridge inverted twice and start high.
+HOLD_HIGH = (["bias_en", "amp_en", "preload_en", "ramp_run", "code0", "code2", "code3", "code5"]
+             + [f"wl_n{i}" for i in range(16)] + ["sae", "busy", "ramp_sel0", "host_hold"])
 
 
 def net(prefix, port):
@@ -85,6 +107,17 @@ def wrap(words_, first, width=100):
     return lines
 
 
+def hold_start(instance):
+    lines = ["  // SETTLED START", "  initial begin"]
+    # The state takes the controller's own enum constant, since Icarus wants no plain number there.
+    lines += [f"    force {instance}.{register} = {value if chr(39) in value else instance + '.' + value};"
+              for register, value in HOLD_START.items()]
+    lines.append(f"    #{HOLD_RELEASE_NS};")
+    lines += [f"    release {instance}.{register};" for register in HOLD_START]
+    lines += ["  end", ""]
+    return lines
+
+
 def systemverilog(name, modules):
     inputs, outputs = ports(modules)
     lines = ["`timescale 1ns / 1ps", "",
@@ -101,9 +134,10 @@ def systemverilog(name, modules):
     for index, group in enumerate(words(inputs)):
         for bit, node in enumerate(group):
             lines.append(f"  assign {node} = in{index}[{bit}];")
+    inverted = HOLD_HIGH if name in SETTLED else []
     for index, group in enumerate(words(outputs)):
         for bit, node in enumerate(group):
-            lines.append(f"  assign out{index}[{bit}] = {node};")
+            lines.append(f"  assign out{index}[{bit}] = {'~' if node in inverted else ''}{node};")
     lines.append("")
     for number, (module, prefix, module_inputs, module_outputs) in enumerate(modules):
         connections = [f".{verilog_port(port)}({net(prefix, port)})"
@@ -120,6 +154,8 @@ def systemverilog(name, modules):
         lines.append(",\n".join("    " + c for c in scalar + gathered))
         lines.append("  );")
         lines.append("")
+    if name in SETTLED:
+        lines += hold_start("u0")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -146,10 +182,17 @@ def spice(name, subckt, modules, analog_clock):
     lines.append(f'.model logic_model d_cosim simulation="ivlng" '
                  f'sim_args=["$ROOT/build/cosim/{name}.vvp"] delay={{cosim_delay}}')
     lines += ["", "* OUTPUT BRIDGES"]
-    lines += wrap([f"d_{node}" for node in outputs] + ["]"], "abridge_out [")
-    lines += wrap([f"a_{node}" for node in outputs] + ["]", "logic_driver"], "+ [")
+    inverted = [node for node in outputs if name in SETTLED and node in HOLD_HIGH]
+    plain = [node for node in outputs if node not in inverted]
+    lines += wrap([f"d_{node}" for node in plain] + ["]"], "abridge_out [")
+    lines += wrap([f"a_{node}" for node in plain] + ["]", "logic_driver"], "+ [")
     lines.append(".model logic_driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
                  "t_rise=1n t_fall=1n input_load=1f")
+    if inverted:
+        lines += wrap([f"d_{node}" for node in inverted] + ["]"], "abridge_out_inverted [")
+        lines += wrap([f"a_{node}" for node in inverted] + ["]", "logic_driver_inverted"], "+ [")
+        lines.append(".model logic_driver_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} "
+                     "t_rise=1n t_fall=1n input_load=1f")
     lines += [f"r_{node} a_{node} {node} 100" for node in outputs]
     lines += [f".ends {subckt}"]
     return "\n".join(lines) + "\n"

@@ -5,7 +5,7 @@
 .include ../spice/sacra_regulator_wires.inc
 .include ../spice/sacra_array.sp
 .include ../spice/sacra_column.sp
-.include ../build/cosim/ctrl_host_remanence.inc
+.include ../build/cosim/ctrl_host_remanence_settled.inc
 .include clock_logic.inc
 .include macro_pins.inc
 .include macro_host.inc
@@ -17,14 +17,22 @@
 sreset rst_n 0 host_reset 0 reset_drain
 .model reset_drain sw vt={vdd/2} vh=0 ron=10 roff=1g
 
+* SETTLED START
+* The first pattern is written from HOLD over the regulated domain, where a power-up with the
+* forced 10 us ramp leaves the macro (ctrl_host_remanence_settled). The operating point holds the
+* latches and releases them when the run starts.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
+.include macro_cell_ic.inc
+.ic v(xcore.xanalog.xramp.done_q)={vdd} v(xcore.xanalog.xramp.done_q_b)=0
+.ic v(sa_out0)=0 v(sa_out1)=0 v(sa_out2)=0 v(sa_out3)=0
+.nodeset v(vpuf)=1.5 v(xcore.xanalog.vramp)=0.6
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf)
 * The step limit stays under the co-simulation output delay. The event-driven parts
 * would cut the truncation-error tolerance to 1; it stays at ngspice's default of 7,
 * as in the analog-only benches.
 .option xtrtol=7
-.tran 100n 115u 0 11n
+.tran 100n 84u 0 11n
 
 .control
 set wr_singlescale
@@ -33,7 +41,7 @@ run
 wrdata health.txt all
 wrdata readout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 * The domain held up after the last readout: an analog figure that the mismatch moves.
-meas tran vpuf_v find v(vpuf) at=114u
+meas tran vpuf_v find v(vpuf) at=83u
 rusage all
 .endc
 .end

@@ -12,7 +12,9 @@ module sacra_host (
   // Checkerboard: power up, write the pattern, read it, write the inverse, read it.
   // Remanence: power up, write the pattern, power down, power up, write the inverse,
   // reset in HOLD, power up. Readout: power up and stay in HOLD. Idle: never start.
-  typedef enum logic [2:0] {WAIT_OFF, START, READOUT, WRITE, READ, RELEASE, RESET, IDLE} step_t;
+  // Settled: the controller starts in HOLD, so hold is up at once and the checkerboard
+  // follows a short pause.
+  typedef enum logic [3:0] {WAIT_OFF, START, READOUT, WRITE, READ, RELEASE, RESET, IDLE, PAUSE} step_t;
 
   step_t step;
   logic [6:0] count;
@@ -28,6 +30,11 @@ module sacra_host (
     step = WAIT_OFF;
     {start, hold, mem_en, mem_we, reset, mem_addr, mem_wdata} = '0;
     {count, pass, powerups, seen_busy} = '0;
+`ifdef SETTLED
+    step = PAUSE;
+    hold = 1'b1;
+    powerups = 2'd1;
+`endif
   end
 
   // Inputs change at the falling edge, half a period ahead of the rising edge that samples them.
@@ -102,6 +109,13 @@ module sacra_host (
         seen_busy <= 1'b1;
         count     <= '0;
         step      <= WAIT_OFF;
+      end
+      PAUSE: begin
+        count <= count + 1;
+        if (count == 7'd7) begin
+          count <= '0;
+          step  <= WRITE;
+        end
       end
       RESET: begin
         reset <= count < 7'd4;
