@@ -117,10 +117,11 @@ module sacra_host (
           step  <= WRITE;
         end
       end
+      // The reset waits two clocks, so the last write ends before the erase raises every row.
       RESET: begin
-        reset <= count < 7'd4;
+        reset <= count >= 7'd2 && count < 7'd6;
         count <= count + 1;
-        if (count == 7'd4) begin
+        if (count == 7'd6) begin
           seen_busy <= 1'b1;
           count     <= '0;
           step      <= WAIT_OFF;

@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-13
      - A truncation tolerance of 7, chosen for speed, moved ``checkerboard`` at tt from 0 to 4 errors.
      - serious
-     - XSPICE's own tolerance of 1 is the reference, and a cheaper setting stands only where it gives the reference's figures on the decks that failed. With the kit cells' junction areas the select latch held at 7, but bit cells flipped with their wordline low at ff_hot and fs_hot, and a tolerance of 3 still flipped 21 cells in checker at ff_hot, so checker and powerup run at 1. Every whole-macro deck prints ``select_faults`` and ``cell_flips``.
+     - XSPICE's own tolerance of 1 is the reference, and a cheaper setting stands only where it gives the reference's figures on the decks that failed. With the kit cells' junction areas the select latch held at 7, but bit cells flipped with their wordline low at ff_hot and fs_hot, and a tolerance of 3 still flipped 21 cells in checker at ff_hot, so checker and powerup run at 1. adaptive followed after a cell flip at 7 in the CI run of 473db3f. Every whole-macro deck prints ``select_faults`` and ``cell_flips``.
      - The recorded comparison in the simulation-cost note; the health rows at every corner each deck runs.
    * - FL-14
      - The drawn core was off main, so the phase margin was judged on a schematic.
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-15
      - The sign-off could not hold the additions inside CI's limit on a slow day.
      - serious
-     - Lean device copies in every leaf and kit-cell netlist, the sleep bench split into an analog and a logic run, the layout fault in the core's own configuration only, the core's configuration beside the macro's, and eight runs at a time (simulation-cost note). The reference tolerance of FL-13 makes checker at sf_cold a run of over an hour, so the 30 min a run is not met.
+     - Lean device copies in every leaf and kit-cell netlist, with identical parallel devices as one instance, the sleep bench split into an analog and a logic run, checker and remanence from the regulated domain in HOLD, the layout fault in the core's own configuration only, the core's configuration beside the macro's, and eight runs at a time (simulation-cost note). checker at sf_cold and the current bench's logic run still take over 30 min, and the whole run over 70 min.
      - The README's cost table from the CI run.
    * - FL-16
      - Bisecting each device's weight in its own transients needs thousands of transients a CI run.

@@ -281,3 +281,36 @@ checker at sf_cold takes about twice the iterations of tt for about the same tim
 The clean-clone CI run of commit 0c06afb (started 05:15, nothing else running, seven macro runs and the core's configuration on one more core) read, as far as it had gone at 06:15: checker 45 to 50 min a run at tt, ss_cold, ff_hot and fs_hot at the tolerance of 1, with sf_cold still running after 58 min; powerup 9 to 12 min a run; the current bench's logic run 35 min of CPU on the kit cells with junction areas (logic_ua 35.59 against 16.91 before, ramp_ua 159.00); the sleep bench 5 min; the core's configuration 46 min of simulation on its one core, SIGNOFF PASS. Counted with the development runs of the benches that had not ended, the sum is about 710 CPU-min, at least 89 min at eight runs at a time. The runs are ordered by rows, and the project's own rows come after the specification's, so remanence (two runs of about 25 min) starts last and sets the tail. The README's cost table has the count bench by bench.
 
 The remanence rows then moved to a configuration of their own, `signoff/sacra_remanence.toml` (the five corners of the macro, the remanence bench and its four own rows, no locked limits), which `.ci/run` starts on one core beside the macro's and the regulator core's. In the run of 0c06afb their two runs of about 28 min had not started by 66 min, since every row of the macro's limits comes before the project's own, and the run was headed for about 120 min. Started at once, they end well inside the macro's configuration. That arrangement has not been through a whole CI run yet.
+
+## The CI run of 473db3f, and the cuts after it
+
+The project's CI ran commit 473db3f for 6001 s (100 min) and failed on two rows:
+
+- The current bench's logic run had not finished when its 55 min ran out (43 min in the CI run of 0c06afb on this machine).
+- adaptive at tt sample 1 read cell_flips 1 at a truncation tolerance of 7. The same deck read 0 in the run of 0c06afb, so at 7 it sits at the edge of losing a state.
+
+adaptive now runs at the reference tolerance of 1. A development run at tt (commit d6dbeba, both samples, with ten to twelve other runs on the 8 cores) read adaptive_ramp 87.063 and 88.663 us (the CI figures at 7), readout 0, select_faults 0 and cell_flips 0, in 760 and 845 s (21002 and 21296 time points, 77437 and 84638 iterations). Every bench's `minutes` is now about twice its longest run in the last two CI runs, so a slow day does not end a run.
+
+### Parallel devices as one instance
+
+The ramp generator's mirror units are drawn as separate devices on the same nodes (48 in the diode, 32 in the largest output branch), which the schematic needs for its mismatch. The lean copies now write N identical devices on the same nodes as one instance with `mult=N m=N` (`scripts/lean_devices.py`). ngspice scales every current, charge and resistance of the instance by m, and the kit divides the mismatch draw by sqrt(mult), so the copy gives the same figures without mismatch and the same spread with it. The ramp's 353 devices become 115. ramp10 at tt (development runs of commit ed246d0, one after the other) gave every figure identical but the off-state leakage (0.79046 nA against 0.79000 nA, under the solver's current tolerance), in 38 s against 52 s.
+
+### checker from the regulated domain
+
+The plan has checker start from the settled domain, and the deck still powered the macro up and read its 64 power-up words before the pattern: about a quarter of its time points. It now starts in HOLD:
+
+- The co-simulation view `ctrl_host_settled` forces the controller's registers to the state that a power-up with the forced 10 us ramp leaves and releases them after the deck's reset pulse. A unit test runs that power-up in Icarus and compares every register that acts without an access, and every output.
+- d_cosim holds every output at 0 through the operating point and until its first change arrives after the co-simulation delay, so the outputs that are high in HOLD pass the bridge inverted twice and start high.
+- The operating point holds each cell's low node, the ramp's done latch and the sense-amplifier latches, and releases them when the run starts, as vfinal does.
+
+The operating point is the HOLD state: at tt vpuf 1.5009 V, the pass gate 0.7317 V (0.73175 V at the end of the ramp10 run), every wordline and select at 0 V. Development runs of commit f56828d, schematic leaves and extracted core, with eleven to thirteen other runs on the 8 cores:
+
+| Corner | Errors | strobe_split_mv | select_faults | cell_flips | Time points (rejected) | Iterations | Analysis time |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1155.1 | 0 | 0 | 30181 (9593) | 172103 | 2259 s |
+| ff_hot | 0 | 1184.6 | 0 | 0 | 28928 (8841) | 166932 | 2916 s |
+| fs_hot | 0 | 1107.8 | 0 | 0 | 28572 (9141) | 161747 | 2821 s |
+| ss_cold | 0 | 1116.9 | 0 | 0 | 30059 (9973) | 171272 | 3168 s |
+| sf_cold | 0 | 1095.6 | 0 | 0 | 31659 (10741) | 241719 | 3697 s |
+
+Against the whole-sequence deck at the same tolerance (the table above: tt 41944 points and 256193 iterations, ff_hot 38802 and 242326), the pattern costs about two thirds of the iterations. The strobe splits are within 8 mV of the whole-sequence runs. The analysis times are inflated by the load of the machine; at the CI run's rate of about 11 ms an iteration a run at tt takes about 31 min, and sf_cold, with 1.4 times the iterations of tt, about 44 min, still over the 30 min a run.
