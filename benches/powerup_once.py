@@ -38,6 +38,7 @@ def main():
     inner = characterise.inner_devices(cell, header, netlist)
     (folder / "header_run.spice").write_text(characterise.header_at(header, temperature))
     (folder / "steady.spice").write_text(characterise.steady_library(header, netlist)[1])
+    (folder / "netlist.spice").write_text(characterise.lean_netlist(header, netlist))
     deck = characterise.transient_deck(f"one power-up at {temperature} C, {ramp} us", "header_run.spice",
                                        [characterise.Domain("a", ramp, [], wire_load=False)], characterise.stop_volts(temperature),
                                        array="a", delvto=characterise.array_paths(inner))

@@ -1,7 +1,7 @@
 """Characterisation decks of the power-up model: regulated domains of bit cells with known threshold
 steps, the transistor array beside them, and the cell noise at its balance point."""
 
-import os
+import importlib.util
 import re
 import subprocess
 from pathlib import Path
@@ -140,6 +140,22 @@ def steady_library(header, netlist):
     return cell, "\n".join(lines) + "\n"
 
 
+def lean_netlist(header, netlist):
+    """The netlist with its calls of the kit's whole FET subcircuits (the extracted regulator core)
+    moved to lean copies that hold only the size bins in use. ngspice picks the same bins, and the
+    runs print the same values at a tenth less CPU (design note: Model characterisation cost)."""
+    found = [path for path in model_files(header) if path.name == "models_fet.spice"]
+    if len(found) != 1:
+        raise SimulationError(f"the corner's header names {len(found)} models_fet.spice files, expected 1")
+    spec = importlib.util.spec_from_file_location("lean_devices", ROOT / "scripts" / "lean_devices.py")
+    lean = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lean)
+    try:
+        return lean.lean_netlist(netlist, found[0].read_text().split("\n"), "char__", found[0])
+    except SystemExit as error:
+        raise SimulationError(str(error)) from None
+
+
 def inner_device(model, header, netlist):
     """Name of the transistor inside a device subcircuit, for @m paths."""
     kit = [path.read_text() for path in model_files(header) if "fet" in path.name]
@@ -210,7 +226,7 @@ def transient_deck(label, header_name, domains, stop, array=None, delvto=(), tra
     written to trace_TAG.txt."""
     slowest = max(domains, key=lambda domain: domain.ramp_us)
     lines = [f"* SACRA model characterisation, {label}",
-             f'.include "{header_name}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', '.include "steady.spice"',
+             f'.include "{header_name}"', '.include "netlist.spice"', '.include "steady.spice"',
              f'.include "{ROOT / "spice" / "sacra_regulator_wires.inc"}"']
     if array:
         lines.append(f'.include "{ROOT / "spice" / "sacra_array.sp"}"')
@@ -432,15 +448,17 @@ def inner_devices(cell, header, netlist):
 
 
 def characterise(folder, header, netlist, temperature, ramps, array=None, extra_delvto=()):
-    """Coefficients at one temperature for each ramp, two transients for all the ramps together, with the
-    transistor array on the domain of ramp array in the first. Returns the results, the coarse run's log
-    text, the CPU seconds of every ngspice run, the largest own offset, the bit cell and the devices'
-    delvto without a step."""
+    """Coefficients at one temperature for each ramp, from a coarse and a fine transient of that ramp's
+    domain alone, with the transistor array on the domain of ramp array in its coarse transient.
+    Returns the results, the log text of the array's coarse run (else of the last one), the CPU
+    seconds of every ngspice run, the largest own offset, the bit cell and the devices' delvto
+    without a step."""
     tag_of = dict(zip(ramps, "abc"))
     header_name = f"header_{'m' if temperature < 0 else ''}{abs(temperature):g}.spice"
     (folder / header_name).write_text(header_at(header, temperature))
     cell, library = steady_library(header, netlist)
     (folder / "steady.spice").write_text(library)
+    (folder / "netlist.spice").write_text(lean_netlist(header, netlist))
     models = {device["model"] for device in cell.devices}
     inner = {model: inner_device(model, header, netlist) for model in models}
     by_name = {device["name"]: device for device in cell.devices}
@@ -448,43 +466,42 @@ def characterise(folder, header, netlist, temperature, ramps, array=None, extra_
     def steady_path(tag, index, device):
         return f"@m.x{tag}{index}.xm{device}.{inner[by_name[device]['model']]}[delvto]"
 
-    label = f"{temperature:g} C"
-    cpu = []
+    # Each ramp has transients of its own, so that a fast domain stops at its own stop voltage
+    # instead of running on until the slowest domain of its temperature gets there.
+    results, cpu, offsets, kept = [], [], [], None
+    for ramp in ramps:
+        result = Result(temperature, ramp)
+        tag, label = tag_of[ramp], f"{temperature:g} C, {ramp} us"
+        on_array = ramp == array
 
-    # COARSE PASS
-    coarse = fit.coarse_plan()
-    # The array brings its own vpuf wire load.
-    domains = [Domain(tag_of[ramp], ramp, cells_of(coarse), wire_load=ramp != array) for ramp in ramps]
-    delvto = [steady_path(domain.tag, index, device) for domain in domains for index in range(len(domain.cells))
-              for device in fit.DEVICES]
-    deck = transient_deck(f"coarse pass, {label}", header_name, domains, stop_volts(temperature), array and tag_of[array],
-                          delvto + list(extra_delvto))
-    coarse_text = run(folder, f"coarse_{header_name[7:-6]}", deck)
-    cpu.append(cpu_seconds(coarse_text))
-    offsets = [own_offset(coarse_text, domain.cells, domain.tag, steady_path) for domain in domains]
-    nominal = offsets[0][1]
-    plans = {}
-    for domain in domains:
-        supply, found = outcomes(coarse_text, domain, f"coarse pass at {label}, {domain.ramp_us} us")
-        plans[domain.ramp_us] = fit.fine_plan(coarse, split(coarse, found))
+        # COARSE PASS
+        coarse = fit.coarse_plan()
+        # The array brings its own vpuf wire load.
+        domain = Domain(tag, ramp, cells_of(coarse), wire_load=not on_array)
+        delvto = [steady_path(tag, index, device) for index in range(len(domain.cells)) for device in fit.DEVICES]
+        deck = transient_deck(f"coarse pass, {label}", header_name, [domain], stop_volts(temperature), on_array and tag,
+                              delvto + (list(extra_delvto) if on_array else []))
+        text = run(folder, f"coarse_{result.name}", deck)
+        cpu.append(cpu_seconds(text))
+        if on_array or kept is None:
+            kept = text
+        offsets.append(own_offset(text, domain.cells, tag, steady_path))
+        supply, found = outcomes(text, domain, f"coarse pass at {label}")
+        plan = fit.fine_plan(coarse, split(coarse, found))
 
-    # FINE PASS
-    domains = [Domain(tag_of[ramp], ramp, cells_of(plans[ramp])) for ramp in ramps]
-    traces = {domain.tag: range(len(plans[domain.ramp_us][0].steps)) for domain in domains}
-    deck = transient_deck(f"fine pass, {label}", header_name, domains, stop_volts(temperature), traces=traces)
-    fine_text = run(folder, f"fine_{header_name[7:-6]}", deck)
-    cpu.append(cpu_seconds(fine_text))
-    results = []
-    for domain in domains:
-        plan = plans[domain.ramp_us]
-        supply, found = outcomes(fine_text, domain, f"fine pass at {label}, {domain.ramp_us} us")
+        # FINE PASS
+        domain = Domain(tag, ramp, cells_of(plan))
+        deck = transient_deck(f"fine pass, {label}", header_name, [domain], stop_volts(temperature),
+                              traces={tag: range(len(plan[0].steps))})
+        text = run(folder, f"fine_{result.name}", deck)
+        cpu.append(cpu_seconds(text))
+        supply, found = outcomes(text, domain, f"fine pass at {label}")
         rows = split(plan, found)
-        result = Result(temperature, domain.ramp_us)
         result.offset, result.weights, result.linearity, result.notes = fit.coefficients(plan, rows)
-        table = np.loadtxt(folder / f"trace_{domain.tag}.txt", ndmin=2)
-        result.supply = resolution_supply(table, domain.tag, plan, rows)
+        table = np.loadtxt(folder / f"trace_{tag}.txt", ndmin=2)
+        result.supply = resolution_supply(table, tag, plan, rows)
 
         # NOISE
         result.sigma_noise, result.pole = noise_sigma(folder, f"noise_{result.name}", library, header_name, result.supply)
         results.append(result)
-    return results, coarse_text, cpu, max(offset for offset, _ in offsets), cell, nominal
+    return results, kept, cpu, max(offset for offset, _ in offsets), cell, offsets[0][1]

@@ -39,22 +39,21 @@ def size(value, name, line):
     return number * 1e-6 if found[2] else number
 
 
-def device_sizes(netlists):
-    """For every device that the netlists call, its instances' sizes in um, each as (W, L) and per finger."""
+def device_sizes(text):
+    """For every device that a netlist calls, its instances' sizes in um, each as (W, L) and per finger."""
     sizes = {}
-    for path in netlists:
-        for line in logical_lines(Path(path).read_text()):
-            if not line[:1].lower() == "x":
-                continue
-            device = DEVICE.search(line)
-            if not device:
-                continue
-            params = dict((key.lower(), value) for key, value in re.findall(r"\b(\w+)\s*=\s*('[^']*'|\S+)", line))
-            if "w" not in params or "l" not in params:
-                raise SystemExit(f"lean_devices: no W or L in: {line.strip()}")
-            width, length = size(params["w"], "W", line), size(params["l"], "L", line)
-            fingers = int(params.get("nf", "1")) if params.get("nf", "1").isdigit() else 1
-            sizes.setdefault(device[1].lower(), set()).add(((width, length), (width / fingers, length)))
+    for line in logical_lines(text):
+        if not line[:1].lower() == "x":
+            continue
+        device = DEVICE.search(line)
+        if not device:
+            continue
+        params = dict((key.lower(), value) for key, value in re.findall(r"\b(\w+)\s*=\s*('[^']*'|\S+)", line))
+        if "w" not in params or "l" not in params:
+            raise SystemExit(f"lean_devices: no W or L in: {line.strip()}")
+        width, length = size(params["w"], "W", line), size(params["l"], "L", line)
+        fingers = int(params.get("nf", "1")) if params.get("nf", "1").isdigit() else 1
+        sizes.setdefault(device[1].lower(), set()).add(((width, length), (width / fingers, length)))
     return sizes
 
 
@@ -124,6 +123,19 @@ def merge_parallel(text):
     return "\n".join(out)
 
 
+def lean_netlist(text, models, prefix, source, merge=False):
+    """A netlist whose calls of the kit's FET subcircuits go to lean copies under prefix, with the
+    copies appended. models holds the lines of the kit's model file, source names it."""
+    sizes = device_sizes(text)
+    for device in sizes:
+        text = re.sub(rf"(?im)^([x+].*?\s){device}(?=\s|$)", lambda found: found[1] + lean_name(device, prefix), text)
+    if merge:
+        text = merge_parallel(text)
+    copies = [line for device in sorted(sizes) for line in lean_copy(models, device, sizes[device], prefix)]
+    return (text.rstrip("\n") + f"\n\n* Lean copies of the kit's FET subcircuits from {source}, written by "
+            "scripts/lean_devices.py\n" + "\n".join(copies) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--models", required=True, help="the kit's models_fet.spice that the sign-off's header includes")
@@ -137,15 +149,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     models = Path(args.models).read_text().split("\n")
     for path in map(Path, args.netlists):
-        sizes = device_sizes([path])
-        prefix = f"{path.stem}__"
-        text = path.read_text()
-        for device in sizes:
-            text = re.sub(rf"(?im)^([x+].*?\s){device}(?=\s|$)", lambda found: found[1] + lean_name(device, prefix), text)
-        text = merge_parallel(text)
-        copies = [line for device in sorted(sizes) for line in lean_copy(models, device, sizes[device], prefix)]
-        (out / path.name).write_text(text.rstrip("\n") + "\n\n* Lean copies of the kit's FET subcircuits from "
-                                     f"{args.models}, written by scripts/lean_devices.py\n" + "\n".join(copies) + "\n")
+        (out / path.name).write_text(lean_netlist(path.read_text(), models, f"{path.stem}__", args.models, merge=True))
 
 
 if __name__ == "__main__":

@@ -138,3 +138,30 @@ def test_pull_up_row_that_is_not_monotonic_fails():
     fine = [fit.Search("reference", 0, 0.0, [-1e-3, 1e-3]), fit.Search("up_q_plus", 2, 0.02, [0.05 * step for step in range(1, 13)])]
     with pytest.raises(FitError, match="not monotonic"):
         fit.coefficients(fine, [[0, 1], [1, 0] * 6])
+
+
+# LEAN DEVICE COPIES
+
+KIT_FET = """.subckt sky130_fd_pr__nfet_01v8 d g s b mult=1
+.param l=1 w=1
+.model nshort_model.0 nmos level=54 lmin=1.5e-7 lmax=1.8e-7 wmin=4.2e-7 wmax=5.5e-7
+.model nshort_model.1 nmos level=54 lmin=1.5e-7 lmax=1.8e-7 wmin=5.5e-7 wmax=1e-6
+Msky130_fd_pr__nfet_01v8 d g s b nshort_model l={l} w={w}
+.ends sky130_fd_pr__nfet_01v8
+"""
+
+
+def test_kit_calls_move_to_lean_copies(tmp_path):
+    (tmp_path / "models_fet.spice").write_text(KIT_FET)
+    header = f".include {tmp_path / 'models_fet.spice'}\n"
+    text = characterise.lean_netlist(header, "X0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n")
+    assert "X0 d g s b char__nfet_01v8 w=0.42 l=0.15" in text
+    assert ".subckt char__nfet_01v8" in text
+    assert "char__nshort_model.0" in text and "nshort_model.1" not in text
+
+
+def test_kit_call_outside_every_bin_fails(tmp_path):
+    (tmp_path / "models_fet.spice").write_text(KIT_FET)
+    header = f".include {tmp_path / 'models_fet.spice'}\n"
+    with pytest.raises(characterise.SimulationError, match="no bin"):
+        characterise.lean_netlist(header, "X0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15\n")
