@@ -384,6 +384,12 @@ def resolution_supply(table, tag, searches, found):
 STOP_VOLTS = {-40: 0.95, 25: 0.8, 85: 0.6}
 
 
+# A faster ramp of a temperature with a slower grid ramp beside it stops here. Its cells resolve at a
+# higher domain voltage: at ss_cold, -40 C, 14 of the 164 fine cells of the 50 us domain had not
+# resolved at 0.95 V, where the 90 us domain stops. At 1.4 V no resolved cell moved at 20 ns.
+FAST_STOP_VOLTS = 1.4
+
+
 def stop_volts(temperature):
     points = sorted(STOP_VOLTS)
     return float(np.interp(temperature, points, [STOP_VOLTS[point] for point in points]))
@@ -473,13 +479,14 @@ def characterise(folder, header, netlist, temperature, ramps, array=None, extra_
         result = Result(temperature, ramp)
         tag, label = tag_of[ramp], f"{temperature:g} C, {ramp} us"
         on_array = ramp == array
+        stop = stop_volts(temperature) if ramp == max(ramps) else FAST_STOP_VOLTS
 
         # COARSE PASS
         coarse = fit.coarse_plan()
         # The array brings its own vpuf wire load.
         domain = Domain(tag, ramp, cells_of(coarse), wire_load=not on_array)
         delvto = [steady_path(tag, index, device) for index in range(len(domain.cells)) for device in fit.DEVICES]
-        deck = transient_deck(f"coarse pass, {label}", header_name, [domain], stop_volts(temperature), on_array and tag,
+        deck = transient_deck(f"coarse pass, {label}", header_name, [domain], stop, on_array and tag,
                               delvto + (list(extra_delvto) if on_array else []))
         text = run(folder, f"coarse_{result.name}", deck)
         cpu.append(cpu_seconds(text))
@@ -491,8 +498,7 @@ def characterise(folder, header, netlist, temperature, ramps, array=None, extra_
 
         # FINE PASS
         domain = Domain(tag, ramp, cells_of(plan))
-        deck = transient_deck(f"fine pass, {label}", header_name, [domain], stop_volts(temperature),
-                              traces={tag: range(len(plan[0].steps))})
+        deck = transient_deck(f"fine pass, {label}", header_name, [domain], stop, traces={tag: range(len(plan[0].steps))})
         text = run(folder, f"fine_{result.name}", deck)
         cpu.append(cpu_seconds(text))
         supply, found = outcomes(text, domain, f"fine pass at {label}")
