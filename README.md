@@ -59,7 +59,7 @@ The plot is written by `scripts/plot_ramps.py` from the vpuf records of the ramp
 with z_i a seeded normal draw for each power-up. s is in volts at the gate of the side-A pull-down, whose weight is 1. The model draws d_ik from the kit's whole mismatch expression, which multiplies the NMOS draw by a size factor (2.57 for the pull-down and 4.15 for the access device), and a unit test holds each device type's sigma within 15% of the delvto read from one transistor run of the array (`tests/cases/array_delvto.txt`).
 
 The coefficients come from the model bench at each corner's process and supply, at the grid points that the rows use:
-- The cells sit side by side on regulated domains, each domain with its own ramp generator and regulator as in the macro. Every cell is nominal except for one known delvto step, and one transient shows which cells resolve to 1. A coarse and a fine pass make two transients for each temperature, which both of its ramps share.
+- The cells sit side by side on regulated domains, each domain with its own ramp generator and regulator as in the macro. Every cell is nominal except for one known delvto step, and one transient shows which cells resolve to 1. A coarse and a fine pass make two transients for each grid point, each with its own domain.
 - The cells use copies of the kit's device subcircuits with the mismatch term removed and a shift parameter added, written in the run from the model files of the corner. The bench prints their largest own offset (`own_offset_mv`), which must be 0.
 - b is minus the balance of the reference device alone. Each a_k comes from the balance of device k with the reference held 20 mV above its balance. A pass 20 mV below checks linearity (`linearity_error`, the largest difference times the device's sigma over the cell's spread). An access device only leaks, so it flips the cell from one side only, and its weight then comes from the pass below.
 - sigma_n is an estimate from `.noise`, not a transient. The steady cell sits at its saddle point with the domain held at the voltage where the cells next to their balance split by a tenth of it in the fine pass. The input noise, referred to the reference gate, is integrated from 1 kHz to a decade above the cell's own pole. The ramp therefore acts only through that operating point. The bench prints sigma_n, that voltage, the pole and the band at each grid point.
@@ -130,8 +130,8 @@ The clean-clone CI run of commit 0c06afb started at 05:15 with nothing else on t
 | powerup (tolerance 1) | 10 | 9 to 12 | about 105 |
 | current | 1 | 1 macro run, 35 logic run | 36 |
 | sleep | 1 | 1 analog run, 5 logic run | 6 |
-| model | 5 | 6 to 10 | about 40 |
-| agreement | 10 | 4.5 to 6.5 | about 56 |
+| model | 5 | 6.5 to 7 | about 33 |
+| agreement | 10 | 5.5 to 6 | about 57 |
 | remanence | 2 | about 25 | 50 |
 | adaptive | 2 | about 10 | 20 |
 | vfinal | 50 | about 1 | 50 |
@@ -140,6 +140,6 @@ The clean-clone CI run of commit 0c06afb started at 05:15 with nothing else on t
 | amp_cm | 2 | 6 | 12 |
 | uniqueness | 2 | 1.7 | 4 |
 | regulator core's configuration | 20 pm runs, DRC, LVS, two faults | | about 25 |
-| Sum | | | about 710 |
+| Sum | | | about 705 |
 
-At eight runs at a time that is at least 89 min of wall time, against the architecture's 70 min. In the CI run of 0c06afb the two remanence runs, as the last own rows of the macro's configuration, could start only after its 123 other runs, about 90 min in, and would have ended it near 120 min; they now have a configuration of their own (`signoff/sacra_remanence.toml`), which `.ci/run` starts beside the macro's, as it does the regulator core's. That change has not been through a whole CI run. Also, checker at sf_cold and the current bench's logic run each take longer than the 30 min a run. The reference tolerance of 1 costs checker about 1.7 times and powerup about 1.4 times the time at 7, and the kit cells' junction areas double the logic run's time points. The cuts made (lean device copies, the sleep bench's split, the core's configuration beside the macro's, the layout fault in the core's configuration only) and the runs behind this table are in the simulation-cost note. The budget is not met, and `signoff/pending` lists it as `ci_budget`.
+At eight runs at a time that is at least 89 min of wall time, against the architecture's 70 min. In the CI run of 0c06afb the two remanence runs, as the last own rows of the macro's configuration, could start only after its 123 other runs, about 90 min in, and would have ended it near 120 min; they now have a configuration of their own (`signoff/sacra_remanence.toml`), which `.ci/run` starts beside the macro's, as it does the regulator core's. That change has not been through a whole CI run. Also, checker at sf_cold and the current bench's logic run each take longer than the 30 min a run. The reference tolerance of 1 costs checker about 1.7 times and powerup about 1.4 times the time at 7, and the kit cells' junction areas double the logic run's time points. The cuts made (lean device copies, the model's characterisation decks on lean copies of the extracted core with a transient for each ramp, the sleep bench's split, the core's configuration beside the macro's, the layout fault in the core's configuration only) and the runs behind this table are in the simulation-cost note, those of the model benches in the model characterisation note. The budget is not met, and `signoff/pending` lists it as `ci_budget`.

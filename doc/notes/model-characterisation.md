@@ -1,6 +1,6 @@
 # Model characterisation cost
 
-The model bench characterises the cell side by side: rows of steady cells (the kit's devices with their mismatch term removed and a threshold shift added) sit on a regulated domain, each with a known delvto step on the device being weighed, and one transient shows which cells resolve to 1. A coarse pass and a fine pass give every balance, so a grid point costs two transients. Both ramps of one temperature share those two transients, each on its own ramp generator and regulator. The agreement bench puts its transistor array on the domain of the coarse pass.
+The model bench characterises the cell side by side: rows of steady cells (the kit's devices with their mismatch term removed and a threshold shift added) sit on a regulated domain, each with a known delvto step on the device being weighed, and one transient shows which cells resolve to 1. A coarse pass and a fine pass give every balance, so a grid point costs two transients, each with one domain (a ramp generator, a regulator and the cells on its vpuf). The agreement bench puts its transistor array on the domain of the coarse pass.
 
 ## Time step and charge tolerance
 
@@ -25,15 +25,37 @@ Cells within about 0.5 mV of their balance can still land on either side from on
 
 ## Stop voltage
 
-A transient stops when its slowest domain reaches a voltage that depends on temperature: 0.95 V at -40 C, 0.8 V at 25 C and 0.6 V at 85 C. The cells next to their balance split by a tenth of the domain at 0.78 to 0.85 V at -40 C, 0.53 V at 25 C and 0.32 to 0.44 V at 85 C (model bench, tt). At -40 C the 50 us domain still had cells 16 mV from their balance only 40 mV apart at 0.78 V, so the 90 us domain alone sets the stop and the 50 us domain runs on to about 1.4 V, where at 20 ns no resolved cell moved.
+A transient stops when its domain reaches a voltage that depends on temperature: 0.95 V at -40 C, 0.8 V at 25 C and 0.6 V at 85 C. The cells next to their balance split by a tenth of the domain at 0.78 to 0.85 V at -40 C, 0.53 V at 25 C and 0.32 to 0.44 V at 85 C (model bench, tt). A faster ramp resolves its cells at a higher domain voltage. At -40 C the 50 us domain still had cells 16 mV from their balance only 40 mV apart at 0.78 V, and at ss_cold 14 of its 164 fine cells were unresolved at 0.95 V (development run of commit 9da6cd7, where every domain stopped at the voltage of its temperature). A ramp that has a slower grid ramp beside it at its temperature (50 us at -40 C and 10 us at 85 C in the model bench) therefore stops at 1.4 V, where at 20 ns no resolved cell moved.
 
 ## Cost
 
-CPU minutes of development runs, from each bench's own rusage of its ngspice and Icarus runs:
+CPU minutes a run are each bench's own rusage of its ngspice and Icarus runs (`cpu_min`). The development runs below shared the machine with other sessions' runs at a load of 9 to 13 on 8 cores, which inflates CPU time, so a pair compares only roughly. Every run simulates the bit cell and the ramp generator from their schematics and the regulator core as extracted. In the clean-clone CI run of 0c06afb a model run took 7 to 10 min and an agreement run 6 to 8.
 
-| Bench | Transients | CPU a run | Runs in CI | Sum |
-|---|---|---|---|---|
-| model | 6, two a temperature | 6.2 to 9.0 min (every corner, commits e0d7818, 48159a7 and a916c3f) | 5 | about 36 min |
-| agreement | 6, the array in the three coarse ones | 4.5 to 6.5 min (tt, ss_cold and ff_hot, both samples, commits e0d7818 to b40fc64) | 10 | about 56 min |
+Two cuts were made, both in what the decks simulate:
+- The extracted regulator core calls the kit's whole FET subcircuits, about 420 instances that each carry every size bin. The decks now call lean copies of them, which the run writes with `scripts/lean_devices.py` from the model file that the corner's header names. The coarse pass at tt, 25 C, printed the same values to the last digit with either (5671 iterations each) and took 31.6 s against 35.2 s of analysis time when the two ran side by side. The agreement bench's array already took its devices from the leaf netlists in `build/lean`, so it was on lean copies before.
+- The two ramps of a temperature no longer share their transients. The faster domain used to run on until the slower one reached its stop voltage, the 50 us domain at -40 C for 80 us and the 10 us domain at 85 C for 35 us. Each ramp now has a coarse and a fine transient of its own, and the faster one stops at 1.4 V (section Stop voltage), after about 69 us and 23 us.
 
-That is about 92 CPU-min against the 60 CPU-min that the count allows the two benches and the model fault's reruns together, so the budget is not met, and a model fault aimed at a model row would add about 36. At tt the -40 C pair takes 55% of a model run, and the array's coarse transients (with the kit's whole device subcircuits, 1536 instances) take about 70% of an agreement run. The cuts not yet made are the lean device copies for the array, fewer cells in the fine pass (24 steps a weight hold the fitting error under 2%), and a split of the model bench by temperature, which the locked figure names do not allow.
+| Bench | Corner, sample | Before, commit ed246d0 | After |
+|---|---|---|---|
+| model | tt | 9.47 | 6.53 (65afe05) |
+| model | ss_cold | 11.78 | 6.75 (65afe05) |
+| agreement | tt, 1 | 6.58 | 5.81 (9da6cd7) |
+| agreement | tt, 2 | 6.40 | 5.63 (9da6cd7) |
+| agreement | ss_cold, 1 | 6.91 | 5.56 (9da6cd7) |
+| agreement | ss_cold, 2 | 6.42 | 5.66 (9da6cd7) |
+
+Commit 65afe05 changes only the stop of a faster ramp beside a slower one, which the agreement bench does not have, so its runs of 9da6cd7 stand for 65afe05. The agreement runs printed the same coefficients, bits and distances before and after, to the last digit: fhd_error 0.0078 and fhd_error_hot 0.0078 at tt sample 1, 0.0078 and 0.0273 at sample 2, and 0 and 0 at ss_cold sample 1, 0.0039 and 0 at sample 2.
+
+The model runs did not. Cells within about half a millivolt of their balance land on either side from one numerical path to the next (section Time step and charge tolerance), and a deck with one domain takes other time steps than a deck with two. At tt the zero step of the reference row at 85 C, 10 us, and the cell with the reference and down_qb both 20 mV up at -40 C, 90 us, changed side, and the fine rows that follow moved. A fine row brackets a flip between steps about 3.6% apart, so a weight is known to within 1.8%, and two runs can differ by one step:
+- tt: every pull-up weight within 0.25%, a_down_qb_m40c_90us from -0.9812 to -1.017 (one step), the access weights by up to 3.8%, and b by one dense step of the reference row (+0.023 to -0.023 mV).
+- ss_cold: a_up_qb_m40c_90us from -32.06 to -33.20 (one step). At -40 C, 50 us, the pull-up weights by 2.4% and 2.2%, a_down_qb by 5.6%, the access weights by up to 7.7% and b from 0.136 to 0.023 mV. At 85 C one step at most.
+
+The cold distances follow the pull-up weights at -40 C closely, because enrollment's two pull-up weights are equal and the cold ones are not. Model runs with one run's coefficients and one weight changed show how closely:
+- At tt, a_down_qb_m40c_90us alone moves cold_excess from +0.00015 to -0.00019, and scaling both pull-up weights at -40 C, 90 us by 0.98 and 1.02 gives -0.00009 and +0.00047.
+- At ss_cold, a_up_qb_m40c_90us alone moves fhd_m40c_90us from 0.0051 to 0.0098, and scaling it by 0.98 and 1.02 gives 0.0054 and 0.0074.
+
+The cold figures are therefore known only to within about 0.0003 at tt and 0.003 at ss_cold. cold_excess read +0.00015 before and -0.00020 after at tt, so its sign there is not a result of the bench, and -0.0034 before and +0.0013 after at ss_cold. cold_ratio moved from 0.984 to 1.022 at tt and from 1.661 to 0.867 at ss_cold. hot_excess moved by 0.00004 at tt and 0.0009 at ss_cold, and hot_ratio from 5.070 to 5.064 and from 2.160 to 2.209.
+
+The same spread shows without any cut. The characterisation of commit ed246d0 at ss_cold, -40 C, run again with the two domains in the other order in the deck (the same circuit, development run), gave pull-up weights of 31.94 and -31.94 at 90 us and 28.06 and -28.06 at 50 us, against 31.94 and -32.06, and 28.57 and -29.69 in the bench's run before the cuts. With that run's other grid points the model then reads cold_excess +0.0016 and cold_ratio 0.678, against -0.0034 and 1.661 before and +0.0013 and 0.867 after the cuts.
+
+The budget is still not met. Counted with the runs after the cuts, five model runs at about 6.6 CPU-min and ten agreement runs at about 5.7 make about 90 CPU-min, against the 60 CPU-min that the count allows the two benches and the model fault's reruns together, and a model fault aimed at a model row would add about 33. The three coarse transients with the array take about 70% of an agreement run (242 of 332 s of analysis time at tt, sample 1), and the four -40 C transients about 69% of a model run. What is left is the number of cells a pass. A weight row of 20 steps is at the edge of the unit tests' 2% and 18 steps fail them, and at 24 steps the cold figures already move by more than the margin of adaptive_cold from one run to the next.
