@@ -44,7 +44,7 @@ Two cuts were made, both in what the decks simulate:
 | agreement | ss_cold, 1 | 6.91 | 5.56 (9da6cd7) |
 | agreement | ss_cold, 2 | 6.42 | 5.66 (9da6cd7) |
 
-Commit 65afe05 changes only the stop of a faster ramp beside a slower one, which the agreement bench does not have, so its runs of 9da6cd7 stand for 65afe05. The agreement runs printed the same coefficients, bits and distances before and after, to the last digit: fhd_error 0.0078 and fhd_error_hot 0.0078 at tt sample 1, 0.0078 and 0.0273 at sample 2, and 0 and 0 at ss_cold sample 1, 0.0039 and 0 at sample 2.
+The agreement bench has one ramp a temperature, so the lean copies are its only change, and commit 65afe05, which changes only the stop of a faster ramp beside a slower one, leaves it as 9da6cd7 has it. Its runs printed the same coefficients, bits and distances before and after, to the last digit: fhd_error 0.0078 and fhd_error_hot 0.0078 at tt sample 1, 0.0078 and 0.0273 at sample 2, and 0 and 0 at ss_cold sample 1, 0.0039 and 0 at sample 2.
 
 The model runs did not. Cells within about half a millivolt of their balance land on either side from one numerical path to the next (section Time step and charge tolerance), and a deck with one domain takes other time steps than a deck with two. At tt the zero step of the reference row at 85 C, 10 us, and the cell with the reference and down_qb both 20 mV up at -40 C, 90 us, changed side, and the fine rows that follow moved. A fine row brackets a flip between steps about 3.6% apart, so a weight is known to within 1.8%, and two runs can differ by one step:
 - tt: every pull-up weight within 0.25%, a_down_qb_m40c_90us from -0.9812 to -1.017 (one step), the access weights by up to 3.8%, and b by one dense step of the reference row (+0.023 to -0.023 mV).
