@@ -130,7 +130,7 @@ The clean-clone CI run of commit 0c06afb started at 05:15 with nothing else on t
 | powerup (tolerance 1) | 10 | 9 to 12 | about 105 |
 | current | 1 | 1 macro run, 35 logic run | 36 |
 | sleep | 1 | 1 analog run, 5 logic run | 6 |
-| model | 5 | 6.5 to 7 | about 33 |
+| model | 5 | 4.9 to 6.8 | about 29 |
 | agreement | 10 | 5.5 to 6 | about 57 |
 | remanence | 2 | about 25 | 50 |
 | adaptive | 2 | about 10 | 20 |
@@ -140,6 +140,6 @@ The clean-clone CI run of commit 0c06afb started at 05:15 with nothing else on t
 | amp_cm | 2 | 6 | 12 |
 | uniqueness | 2 | 1.7 | 4 |
 | regulator core's configuration | 20 pm runs, DRC, LVS, two faults | | about 25 |
-| Sum | | | about 705 |
+| Sum | | | about 700 |
 
 At eight runs at a time that is at least 89 min of wall time, against the architecture's 70 min. In the CI run of 0c06afb the two remanence runs, as the last own rows of the macro's configuration, could start only after its 123 other runs, about 90 min in, and would have ended it near 120 min; they now have a configuration of their own (`signoff/sacra_remanence.toml`), which `.ci/run` starts beside the macro's, as it does the regulator core's. That change has not been through a whole CI run. Also, checker at sf_cold and the current bench's logic run each take longer than the 30 min a run. The reference tolerance of 1 costs checker about 1.7 times and powerup about 1.4 times the time at 7, and the kit cells' junction areas double the logic run's time points. The cuts made (lean device copies, the model's characterisation decks on lean copies of the extracted core with a transient for each ramp, the sleep bench's split, the core's configuration beside the macro's, the layout fault in the core's configuration only) and the runs behind this table are in the simulation-cost note, those of the model benches in the model characterisation note. The budget is not met, and `signoff/pending` lists it as `ci_budget`.

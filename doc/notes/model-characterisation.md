@@ -39,6 +39,8 @@ Two cuts were made, both in what the decks simulate:
 |---|---|---|---|
 | model | tt | 9.47 | 6.53 (65afe05) |
 | model | ss_cold | 11.78 | 6.75 (65afe05) |
+| model | fs_hot | | 4.92 (65afe05) |
+| model | sf_cold | | 4.89 (65afe05) |
 | agreement | tt, 1 | 6.58 | 5.81 (9da6cd7) |
 | agreement | tt, 2 | 6.40 | 5.63 (9da6cd7) |
 | agreement | ss_cold, 1 | 6.91 | 5.56 (9da6cd7) |
@@ -54,8 +56,8 @@ The cold distances follow the pull-up weights at -40 C closely, because enrollme
 - At tt, a_down_qb_m40c_90us alone moves cold_excess from +0.00015 to -0.00019, and scaling both pull-up weights at -40 C, 90 us by 0.98 and 1.02 gives -0.00009 and +0.00047.
 - At ss_cold, a_up_qb_m40c_90us alone moves fhd_m40c_90us from 0.0051 to 0.0098, and scaling it by 0.98 and 1.02 gives 0.0054 and 0.0074.
 
-The cold figures are therefore known only to within about 0.0003 at tt and 0.003 at ss_cold. cold_excess read +0.00015 before and -0.00020 after at tt, so its sign there is not a result of the bench, and -0.0034 before and +0.0013 after at ss_cold. cold_ratio moved from 0.984 to 1.022 at tt and from 1.661 to 0.867 at ss_cold. hot_excess moved by 0.00004 at tt and 0.0009 at ss_cold, and hot_ratio from 5.070 to 5.064 and from 2.160 to 2.209.
+The cold figures are therefore known only to within about 0.0003 at tt and 0.003 at ss_cold. cold_excess read +0.00015 before and -0.00020 after at tt, so its sign there is not a result of the bench, and -0.0034 before and +0.0013 after at ss_cold. cold_ratio moved from 0.984 to 1.022 at tt and from 1.661 to 0.867 at ss_cold. hot_excess moved by 0.00004 at tt and 0.0009 at ss_cold, and hot_ratio from 5.070 to 5.064 and from 2.160 to 2.209. The runs at fs_hot and sf_cold, which have no run before the cuts beside them, read cold_excess +0.00074 and +0.00003 and hot_excess -0.0146 and -0.0403, and every cell of their faster domains had resolved at 1.4 V.
 
 The same spread shows without any cut. The characterisation of commit ed246d0 at ss_cold, -40 C, run again with the two domains in the other order in the deck (the same circuit, development run), gave pull-up weights of 31.94 and -31.94 at 90 us and 28.06 and -28.06 at 50 us, against 31.94 and -32.06, and 28.57 and -29.69 in the bench's run before the cuts. With that run's other grid points the model then reads cold_excess +0.0016 and cold_ratio 0.678, against -0.0034 and 1.661 before and +0.0013 and 0.867 after the cuts.
 
-The budget is still not met. Counted with the runs after the cuts, five model runs at about 6.6 CPU-min and ten agreement runs at about 5.7 make about 90 CPU-min, against the 60 CPU-min that the count allows the two benches and the model fault's reruns together, and a model fault aimed at a model row would add about 33. The three coarse transients with the array take about 70% of an agreement run (242 of 332 s of analysis time at tt, sample 1), and the four -40 C transients about 69% of a model run. What is left is the number of cells a pass. A weight row of 20 steps is at the edge of the unit tests' 2% and 18 steps fail them, and at 24 steps the cold figures already move by more than the margin of adaptive_cold from one run to the next.
+The budget is still not met. Counted with the runs after the cuts, five model runs at about 5.8 CPU-min and ten agreement runs at about 5.7 make about 86 CPU-min, against the 60 CPU-min that the count allows the two benches and the model fault's reruns together, and a model fault aimed at a model row would add about 29. The three coarse transients with the array take about 70% of an agreement run (242 of 332 s of analysis time at tt, sample 1), and the four -40 C transients about 69% of a model run. What is left is the number of cells a pass. A weight row of 20 steps is at the edge of the unit tests' 2% and 18 steps fail them, and at 24 steps the cold figures already move by more than the margin of adaptive_cold from one run to the next.
