@@ -33,10 +33,10 @@ Every whole-macro bench simulates the drawn regulator core as extracted from its
 | adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | 87.07 and 88.67 us, 0 mismatches, both tt samples | met, extracted core, CI run of 0c06afb; select_faults and cell_flips 0 |
 | ramp_current | at most 250 uA | current | 159.00 at tt (analog 123.90, logic 35.59) | met, extracted core, CI run of 0c06afb |
 | sleep_current | at most 2 uA | sleep | 0.6485 at ff_hot (macro 0.1109, kit-cell controller 0.4776) | met, extracted core, CI run of 0c06afb |
-| adaptive_cold | at most 0 | model | +0.0022 at tt | missed, pending, model (development run of commit a5f0ec5) |
-| adaptive_hot | at most 0 | model | -0.163 at tt, -0.012 at fs_hot | met, model (development runs of commits e0d7818 to a5f0ec5) |
+| adaptive_cold | at most 0 | model | +0.0018 at ff_hot (-0.0036 to +0.0018) | missed, pending, model (development runs on commit d6dbeba); three recorded attempts in the design note |
+| adaptive_hot | at most 0 | model | -0.1646 at tt, -0.0139 at fs_hot (-0.1646 to -0.0139) | met, model (development runs on commit d6dbeba) |
 | model_agreement | at most 0.03 | agreement | 0.0234 at sf_cold sample 2 (0 to 0.0234) | met in all ten runs, model with its noise off against the transistor array on the extracted core's domain, CI run of 0c06afb |
-| adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 0.76 and 4.95 at tt | stretch rows gate nothing |
+| adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 1.07 and 5.05 at tt | stretch rows gate nothing |
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
 | bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted core, CI run of 0c06afb |
 | ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted core, CI run of 0c06afb |
