@@ -56,6 +56,17 @@ def extract(cells, folder):
         sys.exit(f"kit_cells: Magic failed, see {folder / 'magic.log'}")
 
 
+def canonical(body):
+    """The cell body with its capacitors in a fixed order and numbered in it. Magic lists them in another
+    order in each build, which reorders ngspice's matrix and moved cells near balance between builds."""
+    lines = body.split("\n")
+    capacitors = sorted(line.split(None, 1)[1] for line in lines if re.match(r"C\d+\s", line))
+    others = [line for line in lines if not re.match(r"C\d+\s", line)]
+    while others and not others[-1].strip():
+        others.pop()
+    return "\n".join(others + [f"C{index} {rest}" for index, rest in enumerate(capacitors)]) + "\n"
+
+
 def main():
     folder = Path(sys.argv[1]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -87,7 +98,7 @@ def main():
             if not all(re.search(rf"\b{key}=[0-9.eE+-]+", line) for key in ("ad", "as", "pd", "ps")):
                 sys.exit(f"kit_cells: {cell} has a transistor without junction areas: {line}")
         text = (f"* {cell} extracted from the kit's layout by scripts/kit_cells.py (Magic, capacitance only)\n"
-                f".subckt {cell} {' '.join(ports)}{body[2]}.ends\n")
+                f".subckt {cell} {' '.join(ports)}{canonical(body[2])}.ends\n")
         (folder / f"{cell}.spice").write_text(text)
         combined.append(text)
     (folder / "cells.spice").write_text("".join(combined))

@@ -1,6 +1,6 @@
 # The 90 us ramp does not help at -40 C
 
-Row adaptive_cold asks that the FHD to enrollment at -40 C with the adaptive schedule be no worse than with the fixed 50 us ramp. With the 90 us ramp at -40 C it sits at the limit on the model. It is missed at ff_hot by 0.0018 and at fs_hot by 0.0010, and at tt it read -0.0006 and +0.0014 in two builds of the same commit (model bench on commit d6dbeba, the table below). Three attempts to meet it are recorded here. The third, which takes the cold ramp from the enrollment rule, meets it at all five corners.
+Row adaptive_cold asks that the FHD to enrollment at -40 C with the adaptive schedule be no worse than with the fixed 50 us ramp. With the 90 us ramp at -40 C it sits at the limit on the model. It is missed at ff_hot by 0.0018 and at fs_hot by 0.0010, and at tt it read -0.0006 and +0.0014 in two builds of the same commit (model bench on commit d6dbeba, the table below). Three attempts to meet it are recorded here. The third, which takes the cold ramp from the enrollment rule, meets it at all five corners but is not in the design.
 
 ## What the coefficients show
 
@@ -47,7 +47,7 @@ The pull-up weight at -40 C fell from 23.49 to about 17.4, and 2b met the row at
 
 ### 3. Cold ramp from the enrollment rule
 
-The thresholds are pins set at enrollment. `make enroll` puts t_cold above a cold temperature only where the 90 us ramp beats 50 us there by more than the tie margin (the standard error of an FHD over the chips and power-ups), and at tt it gave t_cold = -40 for sample 2, so that chip runs 50 us at -40 C. In the runs below the model bench took the adaptive schedule's ramp by the same rule from its own curve: at -40 C the 90 us ramp where it beats 50 us by more than the tie margin, otherwise 50 us, and at 85 C the same for 10 us. It printed the ramp that the rule picks (cold_ramp_us, hot_ramp_us), both tie margins, and the 90 us figure as cold_excess_90us. At 85 C the rule picked 10 us at every corner, so hot_excess is the 10 us figure throughout. The candidate keeps the rule at -40 C only, so that adaptive_hot still fails if the hot ramp stops helping, and it shares the rule with `make enroll` (`sacra/model.py`). It is kept on branch cold and is not in the design.
+The thresholds are pins set at enrollment. `make enroll` puts t_cold above a cold temperature only where the 90 us ramp beats 50 us there by more than the tie margin (the standard error of an FHD over the chips and power-ups), and at tt it gave t_cold = -40 for sample 2, so that chip runs 50 us at -40 C. In the runs below the model bench took the adaptive schedule's ramp by the same rule from its own curve: at -40 C the 90 us ramp where it beats 50 us by more than the tie margin, otherwise 50 us, and at 85 C the same for 10 us. It printed the ramp that the rule picks (cold_ramp_us, hot_ramp_us), both tie margins, and the 90 us figure as cold_excess_90us. At 85 C the rule picked 10 us at every corner, so hot_excess is the 10 us figure throughout. The candidate keeps the rule at -40 C only, so that adaptive_hot still fails if the hot ramp stops helping, and it shares the rule with `make enroll` (`sacra/model.py`). It is not in the design.
 
 | Corner | cold_ramp_us | 90 us minus 50 us | tie margin | cold_excess | hot_ramp_us | hot_excess | CPU-min |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The row is met at every corner, and adaptive_hot stays met. With this rule cold_
 
 ## Outcome
 
-With this cell the 90 us ramp does not bring the state at -40 C closer to enrollment than 50 us does, and neither a change of the pull-ups nor a two-slope cold ramp made it do so at every corner. In the design the row stays in `signoff/pending` with its best figure, +0.0018 at ff_hot. Attempt 3 meets it by letting enrollment keep 50 us where the slow ramp gives no gain, which the specification allows because the thresholds are set at enrollment. The stretch row adaptive_cold_gain is then 1 at those corners.
+With this cell the 90 us ramp does not bring the state at -40 C closer to enrollment than 50 us does, and neither a change of the pull-ups nor a two-slope cold ramp made it do so at every corner. In the design the row stays in `signoff/pending` with its best figure, +0.0018 at ff_hot. Attempt 3 meets it by letting enrollment keep 50 us where the slow ramp gives no gain, which the specification allows because the thresholds are set at enrollment. We did not take it: the row would then read 0 or a gain whatever the cell does, so it could no longer show whether the cold ramp helps, and no fault could fail it. The stretch row adaptive_cold_gain is then 1 at those corners.
 
 ## Earlier runs
 
