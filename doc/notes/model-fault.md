@@ -46,6 +46,8 @@ The qb wire estimate at 2f is the one slip that adaptive_hot catches. The full r
 
 The uniqueness bench catches the same slip at tt for much less: 0.066 in both samples, against 0.504 and 0.547 on the clean copy (schematic cells, two samples of about 2 to 3 min each in parallel). Even a 0.4 fF difference between the storage nodes drops uniqueness to 0.348 and 0.391, while adaptive_hot reads -0.019 at fs_hot. Every asymmetric slip in the cell therefore goes to uniqueness first, and a bit cell drawn later must hold its two storage node loads equal to well under 0.4 fF.
 
+The slip is planted as fault qb_wire_estimate, aimed at row uniqueness, as a circuit fault in a block that stays schematic. It is not the model's fault, since no model row is its cheapest catch.
+
 The noise estimate's rule is also what this slip exposes in the bench: for a cell with unequal node loads the domain voltage of the noise estimate does not mark the decision. A rule that waits for the split to grow, rather than for its size, would avoid that. It has not been changed, and a symmetric cell does not reach the case.
 
 ## Next attempts
