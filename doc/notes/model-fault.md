@@ -50,6 +50,19 @@ The slip is planted as fault qb_wire_estimate, aimed at row uniqueness, as a cir
 
 The noise estimate's rule is also what this slip exposes in the bench: for a cell with unequal node loads the domain voltage of the noise estimate does not mark the decision. A rule that waits for the split to grow, rather than for its size, would avoid that. It has not been changed, and a symmetric cell does not reach the case.
 
+## Pull-downs at the access device's width, against model_agreement
+
+The same pull-down slip (0.42 um for 0.84 um, cell ratio 1) was tried against model_agreement. The narrower pull-downs carry 2.3 times the mismatch (the array's pull-down sigma is 55.5 mV against 24.4 mV), and the model misses more of the array's bits. Agreement bench, schematic cells, commit d6dbeba:
+
+| Run | fhd_error | CPU-min |
+|---|---|---|
+| clean, sf_cold samples 1 and 2 | 0.0039 and 0.0195 | 5.7 and 6.1 |
+| patched, sf_cold samples 1 and 2 | 0.0313 and 0.0156 | 6.0 and 6.3 |
+| patched, tt samples 1 and 2 | 0 and 0 | 6.6 and 6.9 |
+| patched, ss_cold sample 2 | 0 | 7.7 |
+
+The catch at sf_cold sample 1 is by one bit (the limit of 0.03 is 7.7 bits of 256). At ss_cold sample 1 the patched run stopped with one array cell unresolved at the -40 C stop, which the sign-off would count as no catch. The sign-off reruns all ten agreement runs for such a fault, about 60 CPU-min, in a CI run that is already over its time. We did not plant it.
+
 ## Next attempts
 
 - Row model_agreement, the next model row by cost (ten runs of 4.5 to 6.5 CPU-min). Its worst case is 0.0234 against 0.03, so a slip that bends the cell away from the linear model at -40 C may reach it.
