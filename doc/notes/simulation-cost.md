@@ -314,3 +314,7 @@ The operating point is the HOLD state: at tt vpuf 1.5009 V, the pass gate 0.7317
 | sf_cold | 0 | 1095.6 | 0 | 0 | 31659 (10741) | 241719 | 3697 s |
 
 Against the whole-sequence deck at the same tolerance (the table above: tt 41944 points and 256193 iterations, ff_hot 38802 and 242326), the pattern costs about two thirds of the iterations. The strobe splits are within 8 mV of the whole-sequence runs. The analysis times are inflated by the load of the machine; at the CI run's rate of about 11 ms an iteration a run at tt takes about 31 min, and sf_cold, with 1.4 times the iterations of tt, about 44 min, still over the 30 min a run.
+
+### remanence from the regulated domain
+
+remanence now writes its first pattern from the same settled HOLD state (view `ctrl_host_remanence_settled`) instead of after a power-up and a readout, which leaves two power-ups, two readouts and two writes, 84 us in place of 115 us. Its host also resets two clocks after the last write: before, the reset's erase raised every row during that write, so the run held 255 accesses and the health post stopped. At ss_cold (development run of commit eeaf7bc, two samples, schematic leaves and extracted core, eleven to thirteen other runs on the machine): remanence_fhd 0.465 and 0.531, remanence_pair 10 and 11 bits, no select fault or flip, 19375 and 19590 time points, 134118 and 134579 iterations, 1245 and 1249 s.
