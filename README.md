@@ -18,33 +18,35 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Every whole-macro bench simulates the drawn regulator core as extracted from its layout, the kit cells as extracted from the kit's own layouts with their junction areas, and every transistor through lean copies of the kit's device subcircuits. checker and powerup run at XSPICE's truncation tolerance of 1, the reference: at 7 bit cells flipped with their wordline low at ff_hot and fs_hot (design note: Column-select latch lost its state in the solver). The figures below come from the clean-clone CI run of commit 0c06afb (`.ci/run` with an empty HOME, 8 cores, seven macro runs and one regulator run at a time) as far as that run had gone when this table was written. Rows that it had not read by then name the development runs that they come from. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. What is not met or not built stands in `signoff/pending`.
+Every whole-macro bench simulates the drawn regulator core as extracted from its layout, the kit cells as extracted from the kit's own layouts with their junction areas, and every transistor through lean copies of the kit's device subcircuits. checker, powerup and adaptive run at XSPICE's truncation tolerance of 1, the reference: at 7 bit cells flipped with their wordline low (design note: Column-select latch lost its state in the solver). checker and remanence start from the regulated domain in HOLD, where a power-up leaves the macro (simulation-cost note). The figures below come from the clean-clone CI run of commit 68871a5 (`.ci/run` with an empty HOME and the shared folder beside it, 8 cores, 76.6 min, exit 0, SIGNOFF OPEN for the macro and the remanence rows, SIGNOFF PASS for the regulator core), except where a row names a development run. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | Worst, where | Status, source |
 |---|---|---|---|---|
-| ramp_10us | 8.5 to 11.5 us | ramp10 | 8.628 at ff_hot (8.628 to 11.163) | met, extracted core, CI run of 0c06afb |
-| ramp_50us | 42.5 to 57.5 us | ramp50 | 44.12 at ff_hot (44.12 to 55.65) | met, extracted core, CI run of 0c06afb |
-| ramp_90us | 76.5 to 103.5 us | ramp90 | 79.44 at ff_hot (79.44 to 100.15) | met, extracted core, CI run of 0c06afb |
-| vpuf_final | 1.44 to 1.56 V | vfinal | 1.4730 (1.4730 to 1.5147, 50 runs) | met, extracted core, CI run of 0c06afb |
-| loop_phase_margin | at least 45 deg | pm | 56.64 at sf_cold, 0.75 V, 100 uA | met at all 20 points, extracted: the regulator core's configuration read SIGNOFF PASS in the CI run of 0c06afb (zero DRC errors, LVS match, both faults caught) |
-| checkerboard | 0 errors | checker | 0 at every corner (strobe_split_mv 1100 to 1193) | met, extracted core, CI run of 0c06afb |
-| powerup_readout | 0 mismatches | powerup | 0 in all ten runs (64 cycles each) | met, extracted core, CI run of 0c06afb |
-| uniqueness | 0.40 to 0.60 | uniqueness | 0.5039 and 0.5469 | met, extracted core, CI run of 0c06afb |
-| adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | 87.07 and 88.67 us, 0 mismatches, both tt samples | met, extracted core, CI run of 0c06afb; select_faults and cell_flips 0 |
-| ramp_current | at most 250 uA | current | 159.00 at tt (analog 123.90, logic 35.59) | met, extracted core, CI run of 0c06afb |
-| sleep_current | at most 2 uA | sleep | 0.6485 at ff_hot (macro 0.1109, kit-cell controller 0.4776) | met, extracted core, CI run of 0c06afb |
-| adaptive_cold | at most 0 | model | +0.0018 at ff_hot (-0.0036 to +0.0018) | missed, pending, model (development runs on commit d6dbeba); three recorded attempts in the design note |
-| adaptive_hot | at most 0 | model | -0.1646 at tt, -0.0139 at fs_hot (-0.1646 to -0.0139) | met, model (development runs on commit d6dbeba) |
-| model_agreement | at most 0.03 | agreement | 0.0234 at sf_cold sample 2 (0 to 0.0234) | met in all ten runs, model with its noise off against the transistor array on the extracted core's domain, CI run of 0c06afb |
-| adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 1.07 and 5.05 at tt | stretch rows gate nothing |
+| ramp_10us | 8.5 to 11.5 us | ramp10 | 8.628 at ff_hot (8.628 to 11.163) | met, extracted core |
+| ramp_50us | 42.5 to 57.5 us | ramp50 | 44.12 at ff_hot (44.12 to 55.65) | met, extracted core |
+| ramp_90us | 76.5 to 103.5 us | ramp90 | 79.44 at ff_hot (79.44 to 100.15) | met, extracted core |
+| vpuf_final | 1.44 to 1.56 V | vfinal | 1.4702 at fs_hot sample 2 (1.4702 to 1.5220, 50 runs) | met, extracted core |
+| loop_phase_margin | at least 45 deg | pm | 56.64 at sf_cold, 0.75 V, 100 uA (56.64 to 88.77) | met at all 20 points, extracted core, in both configurations; the regulator core's read SIGNOFF PASS (zero DRC errors, LVS match, both faults caught) |
+| checkerboard | 0 errors | checker | 0 at every corner (strobe_split_mv 1095.6 to 1184.6) | met, extracted core |
+| powerup_readout | 0 mismatches | powerup | 0 in all ten runs (64 cycles each) | met, extracted core |
+| uniqueness | 0.40 to 0.60 | uniqueness | 0.4648 and 0.5430 | met, extracted core; the planted fault qb_wire_estimate fails it |
+| adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | 86.95 and 91.84 us, 0 mismatches, both tt samples | met, extracted core |
+| ramp_current | at most 250 uA | current | 159.00 at tt (analog 123.90, logic 35.59) | met, extracted core |
+| sleep_current | at most 2 uA | sleep | 0.6485 at ff_hot (macro 0.1109, kit-cell controller 0.4775) | met, extracted core |
+| adaptive_cold | at most 0 | model | +0.0018 at ff_hot (-0.0010 to +0.0018, three corners over) | missed, pending, model; three recorded attempts in the design note |
+| adaptive_hot | at most 0 | model | -0.0144 at fs_hot (-0.1643 to -0.0144) | met, model |
+| model_agreement | at most 0.03 | agreement | 0.0195 at sf_cold sample 2 (0 to 0.0195) | met in all ten runs, model with its noise off against the transistor array on the extracted core's domain |
+| adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 0.656 and 1.102 at their worst corners | stretch rows gate nothing |
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
-| bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted core, CI run of 0c06afb |
-| ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted core, CI run of 0c06afb |
-| readout_cycles, domain_peak | 64, at most 1.56 V | powerup | 64 in every run; 1.5300 V at ff_hot sample 1 (1.4567 to 1.5300) | met, extracted core, CI run of 0c06afb |
-| checker_select_faults, checker_cell_flips | 0 | checker | 0 at every corner | met, CI run of 0c06afb |
-| powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in all ten runs | met, CI run of 0c06afb |
-| current_select_faults, current_cell_flips | 0 | current | 0 | met, CI run of 0c06afb |
-| remanence_fhd, remanence_pair | at least 0.4, at most 2 | remanence | remanence_pair 16 and 19 bits in a development run of commit c663f21 | remanence_pair missed, pending; neither row was read on this design before this was written (own configuration `signoff/sacra_remanence.toml`) |
+| bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted core |
+| ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted core |
+| amp_gain | at least 40 dB | amp_cm | 72.43 at sf_cold | met, extracted core |
+| readout_cycles, domain_peak | 64, at most 1.56 V | powerup | 64 in every run; 1.4967 V at sf_cold sample 1 (1.4875 to 1.4967) | met, extracted core |
+| checker_select_faults, checker_cell_flips | 0 | checker | 0 at every corner | met |
+| powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in all ten runs | met |
+| adaptive_select_faults, adaptive_cell_flips | 0 | adaptive | 0 in both runs | met |
+| current_select_faults, current_cell_flips | 0 | current | 0 | met |
+| remanence_fhd, remanence_pair | at least 0.4, at most 2 | remanence | fhd 0.4727 to 0.5313; pair 11 and 8 bits at ss_cold | remanence_fhd met, remanence_pair missed and pending (own configuration `signoff/sacra_remanence.toml`, SIGNOFF OPEN); its health rows 0 |
 
 ![Domain ramp for the three codes at tt](doc/ramps.png)
 
@@ -122,24 +124,25 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 ## Simulation cost
 
-The clean-clone CI run of commit 0c06afb started at 05:15 with nothing else on the machine, seven whole-macro runs and one regulator-core run at a time. When this section was written, 45 min into it, the four checker runs at tt, ss_cold, ff_hot and fs_hot had taken 45 to 50 min each, checker at sf_cold was still running, the current bench's logic run had taken 35 min of CPU, and the regulator core's configuration had ended SIGNOFF PASS after 46 min of simulation on its one core. Its total wall time is not known here. Counted bottom-up from that run and the development runs (CPU minutes a run, each run on its own core, the machine full):
+The clean-clone CI run of commit 68871a5 took 76.6 min of wall time on 8 cores, from 10:30:25 to 11:47:02, with the macro's configuration at eight runs at a time and the regulator core's and the remanence rows' configurations beside it (ten runs on eight cores for most of the hour). Its sign-off spec checks took 74.9 min (macro), 60.4 min (regulator core) and 52.5 min (remanence). Minutes a run below are wall minutes of each run in that CI run, so they carry the machine's oversubscription of about 1.25:
 
-| Bench | Runs | Minutes a run | CPU-min |
+| Bench | Runs | Minutes a run | Sum |
 |---|---|---|---|
-| checker (truncation tolerance 1) | 5 | 45 to 50, sf_cold about 75 | about 270 |
-| powerup (tolerance 1) | 10 | 9 to 12 | about 105 |
-| current | 1 | 1 macro run, 35 logic run | 36 |
-| sleep | 1 | 1 analog run, 5 logic run | 6 |
-| model | 5 | 4.9 to 6.8 | about 29 |
-| agreement | 10 | 5.5 to 6 | about 57 |
-| remanence | 2 | about 25 | 50 |
-| adaptive | 2 | about 10 | 20 |
-| vfinal | 50 | about 1 | 50 |
-| pm | 20 | 0.8 to 1.7 | 20 |
-| ramp10, ramp50, ramp90 | 15 | about 1 | 15 |
-| amp_cm | 2 | 6 | 12 |
-| uniqueness | 2 | 1.7 | 4 |
-| regulator core's configuration | 20 pm runs, DRC, LVS, two faults | | about 25 |
-| Sum | | | about 700 |
+| checker | 5 | 30.8 (fs_hot) to 46.1 (sf_cold) | 178.7 |
+| powerup | 10 | 9.8 to 13.9 | 116.3 |
+| agreement | 10 | 5.2 to 7.6 | 61.6 |
+| current (macro run and logic run) | 1 | 50.3 | 50.3 |
+| vfinal | 50 | 0.5 to 1.6 | 49.0 |
+| adaptive | 2 | 15.5 to 15.7 | 31.2 |
+| model | 5 | 5.4 to 6.5 | 29.0 |
+| pm | 20 | 0.6 to 1.7 | 24.0 |
+| amp_cm | 2 | 6.4 to 6.8 | 13.2 |
+| ramp10, ramp50, ramp90 | 15 | 0.6 to 1.2 | 12.3 |
+| sleep (analog run and logic run) | 1 | 11.5 | 11.5 |
+| uniqueness | 2 | 1.7 to 1.9 | 3.6 |
+| fault qb_wire_estimate (uniqueness again) | 2 | | 1.5 |
+| regulator core's configuration: pm | 20 | 3.0 to 8.4 | 118.9 |
+| remanence configuration | 2 | 26.5 | 53.0 |
+| Sum | 147 | longest 50.3 | about 754 |
 
-At eight runs at a time that is at least 89 min of wall time, against the architecture's 70 min. In the CI run of 0c06afb the two remanence runs, as the last own rows of the macro's configuration, could start only after its 123 other runs, about 90 min in, and would have ended it near 120 min; they now have a configuration of their own (`signoff/sacra_remanence.toml`), which `.ci/run` starts beside the macro's, as it does the regulator core's. That change has not been through a whole CI run. Also, checker at sf_cold and the current bench's logic run each take longer than the 30 min a run. The reference tolerance of 1 costs checker about 1.7 times and powerup about 1.4 times the time at 7, and the kit cells' junction areas double the logic run's time points. The cuts made (lean device copies, the model's characterisation decks on lean copies of the extracted core with a transient for each ramp, the sleep bench's split, the core's configuration beside the macro's, the layout fault in the core's configuration only) and the runs behind this table are in the simulation-cost note, those of the model benches in the model characterisation note. The budget is not met, and `signoff/pending` lists it as `ci_budget`.
+The budget of 70 min is not met, and checker at every corner and the current bench run longer than 30 min. After this run the regulator core's configuration got the leaves' lean copies ahead of its pm deck's netlists: its pm runs had called the kit's whole device subcircuits (about 1700 instances) and took four to five times as long as the same deck in the macro's configuration. A pm run at tt then took 1.7 CPU-min with phase margins within 0.005 deg of this run, which takes about 90 of the 754 minutes off; that has not been through a whole CI run. The cuts made (lean device copies with parallel devices as one instance, checker and remanence from the regulated domain, the model's decks on lean copies with a transient for each ramp, the sleep bench's split, the configurations side by side) and the runs behind them are in the simulation-cost note, those of the model benches in the model characterisation note. `signoff/pending` lists the budget as `ci_budget`.
