@@ -156,8 +156,8 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-15
      - The sign-off could not hold the additions inside CI's limit on a slow day.
      - serious
-     - Lean device copies in every leaf and kit-cell netlist, with identical parallel devices as one instance, the sleep bench split into an analog and a logic run, checker and remanence from the regulated domain in HOLD, the layout fault in the core's own configuration only, the core's configuration beside the macro's, and eight runs at a time (simulation-cost note). checker at sf_cold and the current bench's logic run still take over 30 min, and the whole run over 70 min.
-     - The README's cost table from the CI run.
+     - Lean device copies in every leaf and kit-cell netlist, with identical parallel devices as one instance, the sleep bench split into an analog and a logic run, checker and remanence from the regulated domain in HOLD, the layout fault in the core's own configuration only, the core's configuration beside the macro's, and eight runs at a time (simulation-cost note). checker at every corner (30.8 to 46.1 min) and the current bench (50.3 min) still take over 30 min, and the whole run took 76.6 min in the CI run of 68871a5, against 100 min for 473db3f.
+     - The README's cost table from the CI run of 68871a5.
    * - FL-16
      - Bisecting each device's weight in its own transients needs thousands of transients a CI run.
      - serious
