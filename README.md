@@ -84,13 +84,13 @@ a_up is the weight of the side-A pull-up. At tt sigma_n is 3.3 to 4.5 mV (3.9 mV
 
 Enrollment (`make enroll`) runs the characterisation at tt over the whole grid (-40, 25 and 85 C, 10, 50 and 90 us), interpolates the coefficients linearly in temperature and sweeps the model from -40 to 85 C in 5 C steps. Below 25 C, t_cold is one above the highest temperature of the run of points from -40 C up where the 90 us ramp beats 50 us. Above 25 C, t_hot is one below the lowest temperature of the run of points from 85 C down where the 10 us ramp beats 50 us. A ramp beats 50 us only where its FHD is lower by more than one standard error of an FHD over the chips and power-ups, so where two ramps give the same FHD the enrollment ramp stays. The bench prints both thresholds, their codes (temp_code is signed, 1 C per LSB) and the FHD curve.
 
-`make enroll` at tt (commit 3517d95 with the harness of 989b511, development run, 21 CPU-min a sample) gave t_cold = -40 and t_hot = 44 for sample 2, so only the hot ramp is used: at 85 C the model's FHD is 0.044 with 10 us against 0.199 with 50 us. At -40 C the 90 us ramp gives 0.0068 against 0.0049 with 50 us, and the 10 us ramp the lowest, 0.0023, in line with the design note on the cold ramp. Sample 1 stopped at -40 C on a fine reference row with three cells misplaced, one of them 4 mV from the balance in a deck where the 10 us domain waits at 1.5 V for the 90 us one, so its enrollment was not written. `make powerup TEMP=-40` then powered sample 2 up once on transistors at tt, -40 C, with the 50 us ramp that those thresholds pick, in 0.9 CPU-min: one bit of 256 differs from the enrolled response (FHD 0.0039, development run of commit 055d63f).
+`make enroll` on the clean clone of commit 68871a5 (its CI run's build, 12 min of wall time, 11.7 and 11.8 CPU-min for the two draws) gave t_cold = -40 and t_hot = 39 for both draws, so only the hot ramp is used: at 85 C the model's FHD is 0.033 and 0.030 with 10 us against 0.196 with 50 us. At -40 C the 90 us ramp gives 0.0072 and 0.0065 against 0.0049 with 50 us, in line with the design note on the cold ramp. `make powerup TEMP=-40` then powered both draws up once on transistors at tt, -40 C, with the 50 us ramp that those thresholds pick, in 1.1 CPU-min each: 2 bits and 0 bits of 256 differ from the enrolled responses (FHD 0.0078 and 0).
 
 ## Using it
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with d_cosim and Icarus support, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sign-off command `signoff`, which judges every row of the specification. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints.
 
-Set-up, then enrollment (about 21 CPU-min a draw) and one power-up:
+Set-up, then enrollment (about 12 CPU-min a draw) and one power-up:
 
 ```
 python3 -m pip install -e '.[test]'
