@@ -39,7 +39,7 @@ foreach level 0 0.15 0.3 0.45 0.6 0.65
   foreach pass 1 2 3
     let low = centre - span
     let high = centre + span
-    let step = span / 20
+    let step = span / 10
     dc vpuf $&low $&high $&step
     meas dc balance when v(xreg.amp_out)=0.6 cross=1
     let centre = balance
