@@ -324,3 +324,7 @@ remanence now writes its first pattern from the same settled HOLD state (view `c
 The clean-clone CI run of commit 68871a5 (empty HOME, the shared folder beside the clone, nothing else on the machine) passed in 76.6 min: SIGNOFF OPEN for the macro and the remanence rows, SIGNOFF PASS for the regulator core. checker took 30.8 to 46.1 min a run (sf_cold the longest) against 42 to 57 min in the run of 0c06afb, and the whole run 76.6 min against 100 min for 473db3f on the project's CI. The README's cost table has every bench.
 
 The regulator core's configuration was the surprise: its 20 pm runs took 3.0 to 8.4 min each, two at a time, about 119 min of the machine's 754, where the same deck in the macro's configuration took 0.6 to 1.7 min. The pm deck includes the leaves' xschem netlists (ramp generator, bit cell, precharge, wordline driver) for the configuration that has no lean copies of them, and those call the kit's whole device subcircuits, about 1700 instances with every size bin. In the macro's configuration the sign-off's netlist brings the lean copies first, and ngspice keeps the first definition of a subcircuit. The core's configuration now includes the lean copies through its `[spice] include`, ahead of the deck. pm at tt in that configuration (development run of commit 68871a5 plus that change): the four points in 2.4 min of wall time and 6.6 CPU-min, phase margins 62.336, 67.862, 62.544 and 74.838 deg against 62.333, 67.862, 62.544 and 74.834 in the CI run. The small differences come from the ramp generator's merged mirror units, whose off-state leakage differs by 0.06%. The whole configuration then ran alone (`signoff run signoff/sacra_regulator.toml -j 8`, commit e7b40d5): SIGNOFF PASS in 3.6 min of wall time and 24.5 CPU-min, loop_phase_margin 56.643 to 88.772 deg over the 20 points as in the CI run, zero DRC errors, LVS match, both faults caught. It has not been through a whole CI run; it takes about 90 min off the machine's time in one.
+
+### amp_cm's search
+
+amp_cm finds the amplifier's balance at six common-mode levels in three DC passes, each ten times finer, and its two runs were the last of the CI run of 68871a5 (6.4 and 6.8 min). Each pass now steps a tenth of its window instead of a twentieth, 21 points instead of 41, which still leaves the balance inside the next pass's window. gain_db and gain_min_db at sf_cold and ss_cold read the same to ten digits (72.430423236 and 72.507291836 dB, 72.382450798 and 72.429016525 dB) in 220 and 210 s (development runs of commit 1646e9e with that change, two runs on the machine).
