@@ -54,7 +54,9 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .include cell_pulls.inc
 .include cell_ic.inc
 .ic v(xramp.done_q)={vdd} v(xramp.done_q_b)=0
-.nodeset v(vpuf)=1.5 v(vramp)=0.6
+* The loop's nodes are guessed too: without them Newton fell back to gmin stepping, about 300
+* iterations and two thirds of a run, for the same operating point.
+.nodeset v(vpuf)=1.5 v(vramp)=0.6 v(xreg.gate)=0.79 v(xreg.amp_out)=0.79 v(pbias)=0.87 v(xreg.xregulator.vfb)=0.6
 
 .save v(vpuf) v(ramp_done) v(xreg.gate)
 .control
