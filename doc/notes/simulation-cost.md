@@ -328,3 +328,7 @@ The regulator core's configuration was the surprise: its 20 pm runs took 3.0 to 
 ### amp_cm's search
 
 amp_cm finds the amplifier's balance at six common-mode levels in three DC passes, each ten times finer, and its two runs were the last of the CI run of 68871a5 (6.4 and 6.8 min). Each pass now steps a tenth of its window instead of a twentieth, 21 points instead of 41, which still leaves the balance inside the next pass's window. gain_db and gain_min_db at sf_cold and ss_cold read the same to ten digits (72.430423236 and 72.507291836 dB, 72.382450798 and 72.429016525 dB) in 220 and 210 s (development runs of commit 1646e9e with that change, two runs on the machine).
+
+### vfinal's operating point
+
+A vfinal run at tt spent 18 of its 26 s on the operating point: Newton from the nodesets of vpuf and vramp alone failed and fell back to dynamic gmin stepping, about 300 iterations. Nodesets for the pass gate, the amplifier's output, pbias and the feedback node bring it to about 40 iterations and the run to 11 s. All 50 runs (development runs of commit 06f8839 with that change, eight at a time) gave vpuf_v and gate_v of the CI run of 68871a5 to 1 uV and done_edges 0; the 1 to 3 us ripple, which no row reads, moved between 1 nV and 9 uV, since the transient starts from a slightly different point inside the solver's tolerance. The five corners took 0.7 to 1.9 min of wall time for their ten runs each.
