@@ -145,4 +145,4 @@ The clean-clone CI run of commit 68871a5 took 76.6 min of wall time on 8 cores, 
 | remanence configuration | 2 | 26.5 | 53.0 |
 | Sum | 147 | longest 50.3 | about 754 |
 
-The budget of 70 min is not met, and checker at every corner and the current bench run longer than 30 min. After this run the regulator core's configuration got the leaves' lean copies ahead of its pm deck's netlists: its pm runs had called the kit's whole device subcircuits (about 1700 instances) and took four to five times as long as the same deck in the macro's configuration. The configuration then passed alone in 24.5 CPU-min with the same phase margins to 0.005 deg, which takes about 90 of the 754 minutes off; that has not been through a whole CI run. The cuts made (lean device copies with parallel devices as one instance, checker and remanence from the regulated domain, the model's decks on lean copies with a transient for each ramp, the sleep bench's split, the configurations side by side) and the runs behind them are in the simulation-cost note, those of the model benches in the model characterisation note. `signoff/pending` lists the budget as `ci_budget`.
+The budget of 70 min is not met, and checker at every corner and the current bench run longer than 30 min. After this run the regulator core's configuration got the leaves' lean copies ahead of its pm deck's netlists: its pm runs had called the kit's whole device subcircuits (about 1700 instances) and took four to five times as long as the same deck in the macro's configuration. The configuration then passed alone in 24.5 CPU-min with the same phase margins to 0.005 deg, which takes about 90 of the 754 minutes off. vfinal now guesses the loop's nodes for its operating point (all 50 runs give the same vpuf_v to 1 uV in less than half the time), and amp_cm searches each pass in 21 points instead of 41 (the same gain to ten digits in about half the time). None of these three has been through a whole CI run. The cuts made (lean device copies with parallel devices as one instance, checker and remanence from the regulated domain, the model's decks on lean copies with a transient for each ramp, the sleep bench's split, the configurations side by side) and the runs behind them are in the simulation-cost note, those of the model benches in the model characterisation note. `signoff/pending` lists the budget as `ci_budget`.
