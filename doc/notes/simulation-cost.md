@@ -327,7 +327,7 @@ The regulator core's configuration was the surprise: its 20 pm runs took 3.0 to 
 
 ### amp_cm's search
 
-amp_cm finds the amplifier's balance at six common-mode levels in three DC passes, each ten times finer, and its two runs were the last of the CI run of 68871a5 (6.4 and 6.8 min). Each pass now steps a tenth of its window instead of a twentieth, 21 points instead of 41, which still leaves the balance inside the next pass's window. gain_db and gain_min_db at sf_cold and ss_cold read the same to ten digits (72.430423236 and 72.507291836 dB, 72.382450798 and 72.429016525 dB) in 220 and 210 s (development runs of commit 1646e9e with that change, two runs on the machine).
+amp_cm finds the amplifier's balance at six common-mode levels in three DC passes, each ten times finer, and its two runs were the last of the CI run of 68871a5 (6.4 and 6.8 min). Each pass now steps a tenth of its window instead of a twentieth, 21 points instead of 41, which still leaves the balance inside the next pass's window. gain_db and gain_min_db at sf_cold and ss_cold read the same to ten digits (72.430423236 and 72.507291836 dB, 72.382450798 and 72.429016525 dB) in 220 and 210 s (development runs of commit 1408c8a with that change, two runs on the machine).
 
 ### vfinal's operating point
 
