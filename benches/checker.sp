@@ -17,10 +17,7 @@
 * controller's registers (ctrl_host_settled), the domain regulated, the ramp's done latch set and
 * every cell resolved. The operating point holds the latches and releases them when the run starts.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
-.include macro_cell_ic.inc
-.ic v(xcore.xanalog.xramp.done_q)={vdd} v(xcore.xanalog.xramp.done_q_b)=0
-.ic v(sa_out0)=0 v(sa_out1)=0 v(sa_out2)=0 v(sa_out3)=0
-.nodeset v(vpuf)=1.5 v(xcore.xanalog.vramp)=0.6
+.include settled_start.inc
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid)
 * strobe and sense-amplifier inputs

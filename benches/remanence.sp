@@ -22,10 +22,7 @@ sreset rst_n 0 host_reset 0 reset_drain
 * forced 10 us ramp leaves the macro (ctrl_host_remanence_settled). The operating point holds the
 * latches and releases them when the run starts.
 .param temp_code=25 t_cold=0 t_hot=60 ramp_mode=1
-.include macro_cell_ic.inc
-.ic v(xcore.xanalog.xramp.done_q)={vdd} v(xcore.xanalog.xramp.done_q_b)=0
-.ic v(sa_out0)=0 v(sa_out1)=0 v(sa_out2)=0 v(sa_out3)=0
-.nodeset v(vpuf)=1.5 v(xcore.xanalog.vramp)=0.6
+.include settled_start.inc
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout_valid) v(vpuf)
 * The step limit stays under the co-simulation output delay. The event-driven parts
