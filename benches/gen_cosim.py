@@ -27,35 +27,21 @@ HOST_OUTPUTS = (["start", "hold", "mem_en", "mem_we"] + [f"mem_addr{i}" for i in
 HOST_OUTPUTS_RESET = HOST_OUTPUTS + ["reset"]
 
 # Each arrangement: SPICE subcircuit, its modules with a node prefix, and whether its
-# clock is an analog node. The binary build/cosim/NAME.vvp is compiled by the Makefile.
-ARRANGEMENTS = {
-    "ctrl_host": ("sacra_ctrl_host_view",
-                  [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
-                   ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
-    "ctrl_host_readout": ("sacra_ctrl_host_view",
-                          [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
-                           ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
-    "ctrl_host_remanence": ("sacra_ctrl_host_view",
-                            [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
-                             ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
-    "ctrl_host_settled": ("sacra_ctrl_host_view",
-                          [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
-                           ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
-    "ctrl_host_remanence_settled": ("sacra_ctrl_host_view",
-                                    [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
-                                     ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
-    "ctrl_host_idle": ("sacra_ctrl_host_view",
-                       [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
-                        ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False),
-    # The host alone, beside the controller as kit cells, whose clock is analog.
-    "host": ("sacra_host_view",
-             [("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS)], True),
-}
+# clock is an analog node. The binary build/cosim/NAME.vvp is compiled by the Makefile, whose
+# defines follow the name (remanence, readout, idle, settled), so the controller-and-host
+# views differ only there.
+CTRL_HOST = ("sacra_ctrl_host_view",
+             [("sacra_ctrl", "", CTRL_INPUTS, CTRL_OUTPUTS),
+              ("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS_RESET)], False)
+ARRANGEMENTS = {name: CTRL_HOST for name in ("ctrl_host", "ctrl_host_readout", "ctrl_host_remanence",
+                                              "ctrl_host_settled", "ctrl_host_remanence_settled", "ctrl_host_idle")}
+# The host alone, beside the controller as kit cells, whose clock is analog.
+ARRANGEMENTS["host"] = ("sacra_host_view", [("sacra_host", "host_", HOST_INPUTS, HOST_OUTPUTS)], True)
 
 
 # Views whose deck starts from the regulated domain: the controller starts in HOLD, with every register
 # as a power-up with the forced 10 us ramp leaves it (tests/test_settled_start.py runs that power-up).
-SETTLED = {"ctrl_host_settled", "ctrl_host_remanence_settled"}
+SETTLED = {name for name in ARRANGEMENTS if name.endswith("_settled")}
 HOLD_START = {"state": "HOLD", "count": "12'd0", "done_sync": "1'b1", "busy": "1'b1", "bias_en": "1'b1",
               "amp_en": "1'b1", "clamp": "1'b0", "preload_en": "1'b1", "ramp_arm": "1'b0", "ramp_run": "1'b1",
               "bl_hold": "1'b0", "ramp_sel": "2'b01", "access": "1'b0", "write": "1'b0", "sensed": "1'b0",
