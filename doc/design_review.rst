@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was drawn. Each case below was worked t
    * - FL-7
      - A reset while the domain is up clamps vpuf at once, so the erase that follows raises wordlines with no supply and the cells keep what the host wrote.
      - serious
-     - The reset raises every wordline and turns the amplifier and pre-load off at its first instant, and leaves the clamp to CLAMP, so vpuf falls under raised wordlines; every output has a reset value (note ``reset-erase-order``).
+     - The reset raises every wordline at its first instant and keeps bias, amplifier and pre-load on until one clock into ERASE, and leaves the clamp to CLAMP, so vpuf falls under raised wordlines; every output has a reset value (note ``reset-erase-order``).
      - The remanence bench's second power-down is a reset in HOLD from its host, so ``remanence_fhd`` and ``remanence_pair`` cover it.
    * - FL-8
      - The gate-level current sequence needs about 74 min, and the cost budget was set top-down.

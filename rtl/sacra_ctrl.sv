@@ -140,8 +140,9 @@ module sacra_ctrl (
   // one clock into ERASE, with the clamp left to CLAMP, so the cells are drawn to the
   // grounded bitlines from a held domain as in POWER_DOWN. With the regulator off at the
   // reset, the raised rows empty the domain within nanoseconds and most cells keep their
-  // data. From OFF the regulator follows the discharged ramp capacitor, so the domain
-  // stays near 0 V.
+  // data. From OFF the domain stays near 0 V only while the ramp's done latch is clear.
+  // The latch can power up set and a reset does not clear it, so during a power-on reset
+  // the domain can be regulated near its final voltage under raised wordlines.
   always_ff @(posedge gclk or negedge reset_n) begin
     if (!reset_n) begin
       state      <= RESET;

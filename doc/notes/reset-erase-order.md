@@ -11,7 +11,7 @@ The reset now erases in the POWER_DOWN order (`rtl/sacra_ctrl.sv`).
 - RESET counts as an erase state for the wordline enable, so the wordlines stay up from the reset through ERASE.
 - Every output has a constant reset value, so none is unknown from the reset's first instant. The release of rst_n stays synchronised to the clock.
 
-A reset in OFF, the power-on reset among them, turns the regulator on with the ramp capacitor discharged and the clamp released, so the domain is regulated near 0 V until the amplifier turns off in ERASE.
+A reset in OFF, the power-on reset among them, turns the regulator on with the clamp released. From OFF the domain stays near 0 V only while the ramp's done latch is clear. The latch can power up set and a reset does not clear it, so during a power-on reset the domain can be regulated near its final voltage under raised wordlines.
 
 ## First attempt
 
