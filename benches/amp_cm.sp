@@ -29,7 +29,10 @@ vpuf vpuf 0 dc 0 ac 2.5
 * over the corners. The gain is taken there, from vfb to the output.
 vcommon vramp 0 0
 
+* One thread a run: ngspice evaluates the kit's BSIM4 devices on two threads unless told, and CI runs
+* eight decks at a time on eight cores (simulation-cost note).
 .control
+set num_threads=1
 let gain_min_db = 1000
 let gain_db = 0
 foreach level 0 0.15 0.3 0.45 0.6 0.65

@@ -18,7 +18,10 @@
 .option xtrtol=7
 .tran 100n 28u 0 11n
 
+* One thread a run: ngspice evaluates the kit's BSIM4 devices on two threads unless told, and CI runs
+* eight decks at a time on eight cores (simulation-cost note).
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

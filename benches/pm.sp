@@ -51,7 +51,10 @@ bload vpuf 0 i={iload}*min(1, max(v(vpuf), 0)/0.1)
 * INJECTION
 iinject 0 xreg.gate dc 0 ac 0
 
+* One thread a run: ngspice evaluates the kit's BSIM4 devices on two threads unless told, and CI runs
+* eight decks at a time on eight cores (simulation-cost note).
 .control
+set num_threads=1
 * Plots are named in order: the pre-load run makes op1, ac1 and ac2, the run without it op2, ac3 and ac4.
 
 * PRE-LOAD ON

@@ -21,7 +21,10 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .include cell_pulls.inc
 
 .save v(vpuf) v(vramp) v(ramp_done) v(xreg.gate) i(vdd)
+* One thread a run: ngspice evaluates the kit's BSIM4 devices on two threads unless told, and CI runs
+* eight decks at a time on eight cores (simulation-cost note).
 .control
+set num_threads=1
 tran $&t_step $&t_stop
 
 * POWERED DOWN

@@ -17,7 +17,10 @@ rdone ramp_done 0 1k
 .option chgtol=1e-15 bypass=1 xtrtol=7
 .tran 1n 8u 0 10n
 
+* One thread a run: ngspice evaluates the kit's BSIM4 devices on two threads unless told, and CI runs
+* eight decks at a time on eight cores (simulation-cost note).
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -146,7 +146,10 @@ xcol bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + v(xcol.xsa2.la) v(xcol.xsa2.lb) v(xcol.xsa3.la) v(xcol.xsa3.lb)
 .tran 1n 23.5u 0 5n
 
+* One thread a run: ngspice evaluates the kit's BSIM4 devices on two threads unless told, and CI runs
+* eight decks at a time on eight cores (simulation-cost note).
 .control
+set num_threads=1
 run
 
 * CHECKS PER READ

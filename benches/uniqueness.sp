@@ -30,7 +30,10 @@ xarr_b b_bl0 b_bl1 b_bl2 b_bl3 b_bl4 b_bl5 b_bl6 b_bl7 b_bl8 b_bl9 b_bl10 b_bl11
 + high high vpuf_b vdda 0 sacra_array
 
 .save v(vpuf_a) v(vpuf_b)
+* One thread a run: ngspice evaluates the kit's BSIM4 devices on two threads unless told, and CI runs
+* eight decks at a time on eight cores (simulation-cost note).
 .control
+set num_threads=1
 tran 20n $&t_stop
 meas tran vpuf_a_v find v(vpuf_a) at=$&t_probe
 meas tran vpuf_b_v find v(vpuf_b) at=$&t_probe

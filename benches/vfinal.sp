@@ -59,7 +59,10 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 .nodeset v(vpuf)=1.5 v(vramp)=0.6 v(xreg.gate)=0.79 v(xreg.amp_out)=0.79 v(pbias)=0.87 v(xreg.xregulator.vfb)=0.6
 
 .save v(vpuf) v(ramp_done) v(xreg.gate)
+* One thread a run: ngspice evaluates the kit's BSIM4 devices on two threads unless told, and CI runs
+* eight decks at a time on eight cores (simulation-cost note).
 .control
+set num_threads=1
 tran 10n 3u
 meas tran vpuf_v avg v(vpuf) from=1u to=3u
 meas tran vpuf_pp pp v(vpuf) from=1u to=3u

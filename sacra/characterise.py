@@ -15,6 +15,9 @@ CODES = {10: 45, 50: 9, 90: 5}                    # ramp code for each 10-90% ti
 ROWS = COLUMNS = 16
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|aborted|unable to open|undefined parameter|"
                      r"no such vector|cannot open|mismatched|singular matrix", re.I | re.M)
+# ngspice evaluates the kit's BSIM4 devices on two threads unless told, and the sign-off runs eight
+# benches at a time on eight cores, so every deck takes one (simulation-cost note).
+ONE_THREAD = "set num_threads=1"
 NOISE_LOW_HZ = 1e3                                # lowest frequency of the noise integral
 # Largest time step of a power-up. At -40 C a 50 ns step moved the flips of the 50 us domain by a few
 # millivolts, which is a fifth of a pull-up weight (design note: Model characterisation cost).
@@ -246,7 +249,7 @@ def transient_deck(label, header_name, domains, stop, array=None, delvto=(), tra
     # of 10 fC the steps over the cell nodes go unchecked, and cells several millivolts from their
     # balance resolved to the wrong side (design note: Model characterisation cost).
     lines.append(".option chgtol=1e-16")
-    lines += [".control", f"stop when v(vpuf_{slowest.tag}) > {stop:.4g}", f"tran {MAX_STEP:.4g} {limit:.6g}",
+    lines += [".control", ONE_THREAD, f"stop when v(vpuf_{slowest.tag}) > {stop:.4g}", f"tran {MAX_STEP:.4g} {limit:.6g}",
               "let last = length(time) - 1", "print time[last]"]
     lines += [f"print {name}[last]" for name in saves]
     lines += [f"print {path}" for path in delvto]
@@ -327,7 +330,7 @@ def noise_deck(library, header_name, balance, supply):
         rest = " ".join(words[1 + count:])
         rest = re.sub(r"\{s(\d)\}", lambda match: f"{balance if match[1] == '0' else 0:.6e}", rest)
         lines.append(" ".join([words[0]] + connected) + " " + rest)
-    lines += [f".nodeset v(q)={supply / 2:.4g} v(qb)={supply / 2:.4g}", ".option sparse", ".control", "op",
+    lines += [f".nodeset v(q)={supply / 2:.4g} v(qb)={supply / 2:.4g}", ".option sparse", ".control", ONE_THREAD, "op",
               "print v(q) v(qb)", "noise v(q,qb) vin dec 20 1 1e12", "setplot noise1", "set wr_singlescale",
               "wrdata noise.txt onoise_spectrum inoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -332,3 +332,20 @@ amp_cm finds the amplifier's balance at six common-mode levels in three DC passe
 ### vfinal's operating point
 
 A vfinal run at tt spent 18 of its 26 s on the operating point: Newton from the nodesets of vpuf and vramp alone failed and fell back to dynamic gmin stepping, about 300 iterations. Nodesets for the pass gate, the amplifier's output, pbias and the feedback node bring it to about 40 iterations and the run to 11 s. All 50 runs (development runs of commit 06f8839 with that change, eight at a time) gave vpuf_v and gate_v of the CI run of 68871a5 to 1 uV and done_edges 0; the 1 to 3 us ripple, which no row reads, moved between 1 nV and 9 uV, since the transient starts from a slightly different point inside the solver's tolerance. The five corners took 0.7 to 1.9 min of wall time for their ten runs each.
+
+## One thread a run (after the CI run of da85698)
+
+The clean-clone CI run of commit da85698 took 144.8 min of wall time, past CI's 120 min, on a day when the machine ran about twice as slow as in the run of 68871a5: checker 64 to 94 min a corner, powerup 19 to 28 min, the current bench 102 min (its logic run 98), remanence 50 and 55 min a sample one after the other.
+
+ngspice evaluates the kit's BSIM4 devices on two threads unless its variable `num_threads` says otherwise (OMP_NUM_THREADS is not read), so each of the ten runs that CI held at a time asked for two of the eight cores. Measured on the agreement bench's deck fine_85c_10us of that CI run (tt, sample 1), on this machine:
+
+| Runs at once | Threads a run | Wall time | CPU a run |
+|---|---|---|---|
+| 1 | 2 (default) | 22.1 s | 38.4 s |
+| 1 | 1 | 26.5 s | 26.2 s |
+| 10 | 2 (default) | 58.0 s for all ten, 55.1 s a run | |
+| 10 | 1 | 43.5 s for all ten, 39.2 s a run | |
+
+Every deck now sets `num_threads=1` first in its control section (the benches' decks and includes, and the characterisation decks that `sacra/characterise.py` writes). The second thread only shares out the device evaluation, and the stamping into the matrix stays in one thread, so the figures do not move: the deck above printed the same cell voltages, and ramp10 and uniqueness at tt (`signoff sim` on commit da85698 with the change) gave a vpuf record byte-identical to the CI run's and uniqueness 0.46484 and 0.54297 as there. With ten runs on the eight cores the machine does the same work in about three quarters of the time.
+
+The remanence rows' configuration now runs its two samples side by side (`-j 2` in `.ci/run`) instead of one after the other, which took 105 min of wall time in the run of da85698.
