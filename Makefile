@@ -34,7 +34,7 @@ LEAN_NETLISTS := $(NETLISTS)
 
 # The kit cells' copies sit beside the leaf cells' because the sign-off also reads a kit cell's
 # file under the library's schematic pattern, where it looks for supply sources.
-lean: build/lean/.done build/lean/.kit_done
+lean: build/lean/.done build/lean/.kit_done build/lean/sacra_regulator_extracted.spice
 
 build/lean/.done: $(LEAN_NETLISTS) scripts/lean_devices.py
 	python3 scripts/lean_devices.py --models $(KIT_FET_MODELS) --out $(@D) $(LEAN_NETLISTS)
@@ -43,6 +43,15 @@ build/lean/.done: $(LEAN_NETLISTS) scripts/lean_devices.py
 build/lean/.kit_done: build/kit/cells.spice scripts/lean_devices.py
 	python3 scripts/lean_devices.py --models $(KIT_FET_MODELS) --out $(@D) $$(ls build/kit/sky130_fd_sc_hd__*.spice | grep -v '\.ext\.spice$$')
 	@touch $@
+
+# The drawn regulator core as the sign-off extracts it from the layout, with the fingers and mirror
+# units that share their nodes merged into one instance each (411 transistors become 31) and lean
+# device copies: the whole-macro benches simulate this netlist (simulation-cost note).
+build/extracted/sacra_regulator.spice: build/layout/sacra_regulator.gds signoff/sacra_regulator.toml
+	signoff extract signoff/sacra_regulator.toml sacra_regulator
+
+build/lean/sacra_regulator_extracted.spice: build/extracted/sacra_regulator.spice scripts/lean_devices.py
+	python3 scripts/lean_devices.py --models $(KIT_FET_MODELS) --out $(@D) --extracted $<
 
 # Symbols are written by xschem's own make_sym.awk and then committed.
 symbols:

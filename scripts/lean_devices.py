@@ -123,6 +123,46 @@ def merge_parallel(text):
     return "\n".join(out)
 
 
+def merge_extracted(text):
+    """One instance with mult=N m=N for the N devices of an extracted netlist that share gate, bulk, the
+    pair of diffusion nodes, W and L (the drawn core's fingers and mirror units).
+
+    Each diffusion node keeps the sum of the areas and perimeters that the extraction gave it, shared out
+    evenly over the N devices, so the junctions are the same as device by device; the mismatch follows
+    merge_parallel."""
+    groups, order = {}, []
+    for line in logical_lines(text):
+        found = re.match(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S*[np]fet_\w+)\s+(.*)$", line, re.I)
+        params = dict(re.findall(r"(\w+)=(\S+)", found[7])) if found else {}
+        if not found or set(params) != {"ad", "pd", "as", "ps", "w", "l"}:
+            order.append(line)
+            continue
+        name, drain, gate, source, bulk, device = found.groups()[:6]
+        key = (device, gate, bulk, tuple(sorted((drain, source))), params["w"], params["l"])
+        if key not in groups:
+            groups[key] = {"name": name, "count": 0, "nodes": {node: [0.0, 0.0] for node in key[3]}}
+            order.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["nodes"][node][0] += float(params[area])
+            group["nodes"][node][1] += float(params[perimeter])
+    out = []
+    for entry in order:
+        if isinstance(entry, str):
+            out.append(entry)
+            continue
+        device, gate, bulk, (first, second), width, length = entry
+        group = groups[entry]
+        count = group["count"]
+        # A device with both diffusions on one node carries both sides' sums on it; halve them per side.
+        share = 2 * count if first == second else count
+        (ad, pd), (as_, ps) = ([value / share for value in group["nodes"][node]] for node in (first, second))
+        out.append(f"{group['name']} {first} {gate} {second} {bulk} {device} ad={ad:.6g} pd={pd:.6g} as={as_:.6g} "
+                   f"ps={ps:.6g} w={width} l={length} mult={count} m={count}")
+    return "\n".join(out)
+
+
 def lean_netlist(text, models, prefix, source, merge=False):
     """A netlist whose calls of the kit's FET subcircuits go to lean copies under prefix, with the
     copies appended. models holds the lines of the kit's model file, source names it."""
@@ -141,6 +181,8 @@ def main(argv=None):
     parser.add_argument("--models", required=True, help="the kit's models_fet.spice that the sign-off's header includes")
     parser.add_argument("--out", required=True, help="folder for the netlist copies")
     parser.add_argument("netlists", nargs="+")
+    parser.add_argument("--extracted", action="store_true",
+                        help="the netlists are extractions: merge their parallel devices and name the copies *_extracted")
     args = parser.parse_args(argv)
 
     # Each netlist carries its own copies under its own prefix, so no two files define one name
@@ -149,7 +191,13 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     models = Path(args.models).read_text().split("\n")
     for path in map(Path, args.netlists):
-        (out / path.name).write_text(lean_netlist(path.read_text(), models, f"{path.stem}__", args.models, merge=True))
+        if args.extracted:
+            name = f"{path.stem}_extracted"
+            text = merge_extracted(path.read_text())
+            (out / f"{name}.spice").write_text(f"* {path.stem} as extracted ({path}), parallel devices merged\n"
+                                              + lean_netlist(text, models, f"{name}__", args.models))
+        else:
+            (out / path.name).write_text(lean_netlist(path.read_text(), models, f"{path.stem}__", args.models, merge=True))
 
 
 if __name__ == "__main__":
