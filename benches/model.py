@@ -2,6 +2,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,9 +36,18 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
     # COEFFICIENTS
+    # The three temperatures are independent, so each runs in its own folder beside the others: the
+    # bench's five runs come last in the sign-off, where they left three of the eight cores idle
+    # (simulation-cost note).
+    def at(temperature, ramps):
+        place = folder / f"t{'m' if temperature < 0 else ''}{abs(temperature):g}"
+        place.mkdir(exist_ok=True)
+        return characterise.characterise(place, header, netlist, temperature, ramps)
+
+    with ThreadPoolExecutor(max_workers=len(GRID)) as pool:
+        done = list(pool.map(lambda point: at(*point), GRID))
     results, cpu, offsets = {}, [], []
-    for temperature, ramps in GRID:
-        found, _, seconds, offset, cell, _ = characterise.characterise(folder, header, netlist, temperature, ramps)
+    for found, _, seconds, offset, cell, _ in done:
         cpu += seconds
         offsets.append(offset)
         for result in found:

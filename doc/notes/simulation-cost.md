@@ -349,3 +349,17 @@ ngspice evaluates the kit's BSIM4 devices on two threads unless its variable `nu
 Every deck now sets `num_threads=1` first in its control section (the benches' decks and includes, and the characterisation decks that `sacra/characterise.py` writes). The second thread only shares out the device evaluation, and the stamping into the matrix stays in one thread, so the figures do not move: the deck above printed the same cell voltages, and ramp10 and uniqueness at tt (`signoff sim` on commit da85698 with the change) gave a vpuf record byte-identical to the CI run's and uniqueness 0.46484 and 0.54297 as there. With ten runs on the eight cores the machine does the same work in about three quarters of the time.
 
 The remanence rows' configuration now runs its two samples side by side (`-j 2` in `.ci/run`) instead of one after the other, which took 105 min of wall time in the run of da85698.
+
+## The regulator core's parallel devices
+
+A whole-macro deck holds about 2750 transistors, and 411 of them are the extracted regulator core's: the drawn fingers and mirror units (144 units of the amplifier's output bank, 96 of the pre-load reference, 48 and 48 of the tail and assist sources, 20 fingers of the pre-load device, 8 of the pass device, and so on), which Magic writes one by one, each calling the kit's whole device subcircuit. They share 31 sets of gate, bulk, diffusion pair, W and L. Lean copies alone do not shorten the transient: on the first 1.2 us of checker at tt (the deck of the CI run, controller co-simulated, one thread), the deck with lean copies of the core's devices took 123 s of transient and the kit's subcircuits 133 s on a noisy machine, with the same 10117 iterations; the operating point and the set-up were faster.
+
+The whole-macro configuration now takes the core from `build/lean/sacra_regulator_extracted.spice`: `signoff extract` writes Magic's netlist, the same text as the regulator subcircuit of the CI run's decks, and `scripts/lean_devices.py --extracted` writes each set of parallel devices as one instance with `mult=N m=N`. Each diffusion node keeps the sum of the areas and perimeters that the extraction gave it, shared evenly over the N devices, so the junctions are those of the devices one by one; ngspice multiplies currents, charges and resistances by m, and the kit divides the mismatch draw by sqrt(mult). The same 1.2 us of checker, side by side with the unmerged lean deck: 110 s of transient against 123 s, and 40 s of operating point against 69 s (608 iterations against 919).
+
+Figures (development runs of commit 95d3ed8, `signoff sim` at tt): pm gives the same four phase margins as the CI run of da85698 (62.333, 67.862, 62.544 and 74.834 deg) and ramp10 the same figures but the off-state leakage (0.78841 nA against 0.79 nA). The mismatch samples draw anew, since the merged banks take fewer draws and every later device's draw moves: vfinal at tt reads 1.4794 to 1.5340 V (1.4720 to 1.5213 V before, both with a sigma of about 16 mV) and uniqueness 0.4961 in both samples (0.4648 and 0.5430 before). The regulator core's own configuration still simulates and signs off Magic's netlist as it is.
+
+## The model bench at the end of the sign-off
+
+The model bench's five runs are the last that the macro's sign-off starts (its rows stand late in the specification's order), and in the clean-clone CI run of commit 2efadd3 they ran from 99.9 to 110.1 min with three of the eight cores idle. Its three temperatures are independent, so each now characterises in a folder of its own (`t25`, `tm40`, `t85` in the run's folder) beside the others, one ngspice thread each. At tt on that CI run's build (development run, alone on the machine): the same printed figures to the last digit, in 5.6 min of wall time and 8.8 CPU-min, against 9.1 min in the CI run.
+
+Two builds of the same commit do not give the same model figures: Magic writes the kit cells' parasitic capacitors in another order in each build (note on the capacitor order), which reorders the matrix, and cells near balance in the characterisation resolve the other way. The model bench at tt on this work tree's build read cold_excess +0.00174 where the CI run's build read +0.00224, with the same decks but for that order.
