@@ -18,35 +18,35 @@ SACRA is a 256-bit SRAM PUF hard macro on SKY130 for an image-sensor chip that m
 
 ## Results
 
-Every whole-macro bench simulates the drawn regulator core as extracted from its layout, the kit cells as extracted from the kit's own layouts with their junction areas, and every transistor through lean copies of the kit's device subcircuits. checker, powerup and adaptive run at XSPICE's truncation tolerance of 1, the reference: at 7 bit cells flipped with their wordline low (design note: Column-select latch lost its state in the solver). checker and remanence start from the regulated domain in HOLD, where a power-up leaves the macro (simulation-cost note). The figures below come from the clean-clone CI run of commit 68871a5 (`.ci/run` with an empty HOME and the shared folder beside it, 8 cores, 76.6 min, exit 0, SIGNOFF OPEN for the macro and the remanence rows, SIGNOFF PASS for the regulator core), except where a row names a development run. The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. What is not met or not built stands in `signoff/pending`.
+Every whole-macro bench simulates the drawn regulator core as the sign-off extracts it from its layout, with the fingers and mirror units that share their nodes merged into one instance each, the kit cells as extracted from the kit's own layouts with their junction areas, and every transistor through lean copies of the kit's device subcircuits. checker, powerup and adaptive run at XSPICE's truncation tolerance of 1, the reference: at 7 bit cells flipped with their wordline low (design note: Column-select latch lost its state in the solver). checker and remanence start from the regulated domain in HOLD, where a power-up leaves the macro (simulation-cost note). The figures below come from the clean-clone CI run of commit 2efadd3 (`.ci/run` with CI=true, an empty HOME and the shared folder beside it, 8 cores, 112.4 min, exit 0, SIGNOFF OPEN for the macro and the remanence rows, SIGNOFF PASS for the regulator core), except where a row names a development run. Mismatch samples drew anew in that run, since the merged devices take fewer draws (simulation-cost note). The corners are those of the specification: tt (1.80 V, 25 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_cold (1.71 V, -40 C) and fs_hot (1.71 V, 85 C); "sample" marks a mismatch draw. What is not met or not built stands in `signoff/pending`.
 
 | Row | Limit | Bench | Worst, where | Status, source |
 |---|---|---|---|---|
 | ramp_10us | 8.5 to 11.5 us | ramp10 | 8.628 at ff_hot (8.628 to 11.163) | met, extracted core |
 | ramp_50us | 42.5 to 57.5 us | ramp50 | 44.12 at ff_hot (44.12 to 55.65) | met, extracted core |
 | ramp_90us | 76.5 to 103.5 us | ramp90 | 79.44 at ff_hot (79.44 to 100.15) | met, extracted core |
-| vpuf_final | 1.44 to 1.56 V | vfinal | 1.4702 at fs_hot sample 2 (1.4702 to 1.5220, 50 runs) | met, extracted core |
-| loop_phase_margin | at least 45 deg | pm | 56.64 at sf_cold, 0.75 V, 100 uA (56.64 to 88.77) | met at all 20 points, extracted core, in both configurations; the regulator core's read SIGNOFF PASS (zero DRC errors, LVS match, both faults caught) |
-| checkerboard | 0 errors | checker | 0 at every corner (strobe_split_mv 1095.6 to 1184.6) | met, extracted core |
+| vpuf_final | 1.44 to 1.56 V | vfinal | 1.4781 at fs_hot sample 8 (1.4781 to 1.5347, 50 runs) | met, extracted core |
+| loop_phase_margin | at least 45 deg | pm | 56.60 at sf_cold, 0.75 V, 100 uA (56.60 to 88.73); the core's own configuration 56.64 on Magic's netlist as it is | met at all 20 points, extracted core, in both configurations; the regulator core's read SIGNOFF PASS (zero DRC errors, LVS match, both faults caught) |
+| checkerboard | 0 errors | checker | 0 at every corner (strobe_split_mv 1095.0 to 1185.0) | met, extracted core |
 | powerup_readout | 0 mismatches | powerup | 0 in all ten runs (64 cycles each) | met, extracted core |
-| uniqueness | 0.40 to 0.60 | uniqueness | 0.4648 and 0.5430 | met, extracted core; the planted fault qb_wire_estimate fails it |
-| adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | 86.95 and 91.84 us, 0 mismatches, both tt samples | met, extracted core |
+| uniqueness | 0.40 to 0.60 | uniqueness | 0.4961 in both samples | met, extracted core; the planted fault qb_wire_estimate fails it |
+| adaptive_ramp, adaptive_readout | 76.5 to 103.5 us, 0 | adaptive | 87.42 and 91.70 us, 0 mismatches, both tt samples | met, extracted core |
 | ramp_current | at most 250 uA | current | 159.00 at tt (analog 123.90, logic 35.59) | met, extracted core |
 | sleep_current | at most 2 uA | sleep | 0.6485 at ff_hot (macro 0.1109, kit-cell controller 0.4775) | met, extracted core |
-| adaptive_cold | at most 0 | model | +0.0018 at ff_hot (-0.0010 to +0.0018, three corners over) | missed, pending, model; three recorded attempts in the design note |
-| adaptive_hot | at most 0 | model | -0.0144 at fs_hot (-0.1643 to -0.0144) | met, model |
-| model_agreement | at most 0.03 | agreement | 0.0195 at sf_cold sample 2 (0 to 0.0195) | met in all ten runs, model with its noise off against the transistor array on the extracted core's domain |
-| adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 0.656 and 1.102 at their worst corners | stretch rows gate nothing |
+| adaptive_cold | at most 0 | model | +0.0025 at ff_hot (-0.0001 to +0.0025, four corners over) | missed, pending, model; three recorded attempts in the design note |
+| adaptive_hot | at most 0 | model | -0.0144 at fs_hot (-0.1621 to -0.0144) | met, model |
+| model_agreement | at most 0.03 | agreement | 0.0234 at sf_cold sample 2 (0 to 0.0234) | met in all ten runs, model with its noise off against the transistor array on the extracted core's domain |
+| adaptive_cold_gain, adaptive_hot_gain | stretch, at least 1.5 | model | 0.761 and 1.102 at their worst corners | stretch rows gate nothing |
 | ctrl_bench, ctrl_reset, flow_* | | | - | not built yet |
 | bias_pedestal, bias_peak | at most 40 mV | ramp10 | 27.67 and 27.70 at fs_hot | met, extracted core |
 | ramp_start | at most 1.5 us | ramp10 | 1.400 at fs_hot | met, extracted core |
 | amp_gain | at least 40 dB | amp_cm | 72.43 at sf_cold | met, extracted core |
-| readout_cycles, domain_peak | 64, at most 1.56 V | powerup | 64 in every run; 1.4967 V at sf_cold sample 1 (1.4875 to 1.4967) | met, extracted core |
+| readout_cycles, domain_peak | 64, at most 1.56 V | powerup | 64 in every run; 1.5001 V at ff_hot sample 2 (1.4951 to 1.5001) | met, extracted core |
 | checker_select_faults, checker_cell_flips | 0 | checker | 0 at every corner | met |
 | powerup_select_faults, powerup_cell_flips | 0 | powerup | 0 in all ten runs | met |
 | adaptive_select_faults, adaptive_cell_flips | 0 | adaptive | 0 in both runs | met |
 | current_select_faults, current_cell_flips | 0 | current | 0 | met |
-| remanence_fhd, remanence_pair | at least 0.4, at most 2 | remanence | fhd 0.4727 to 0.5313; pair 11 and 8 bits at ss_cold | remanence_fhd met, remanence_pair missed and pending (own configuration `signoff/sacra_remanence.toml`, SIGNOFF OPEN); its health rows 0 |
+| remanence_fhd, remanence_pair | at least 0.4, at most 2 | remanence | fhd 0.4414 to 0.5430; pair 10 and 14 bits at ss_cold | remanence_fhd met, remanence_pair missed and pending (own configuration `signoff/sacra_remanence.toml`, SIGNOFF OPEN); its health rows 0 |
 
 ![Domain ramp for the three codes at tt](doc/ramps.png)
 
@@ -124,25 +124,24 @@ One bench at one corner while designing: `make sim BENCH=ramp10 CORNER=ss_cold`.
 
 ## Simulation cost
 
-The clean-clone CI run of commit 68871a5 took 76.6 min of wall time on 8 cores, from 10:30:25 to 11:47:02, with the macro's configuration at eight runs at a time and the regulator core's and the remanence rows' configurations beside it (ten runs on eight cores for most of the hour). Its sign-off spec checks took 74.9 min (macro), 60.4 min (regulator core) and 52.5 min (remanence). Minutes a run below are wall minutes of each run in that CI run, so they carry the machine's oversubscription of about 1.25:
+The clean-clone CI run of commit 2efadd3 (CI=true, empty HOME, the shared folder beside the clone, nothing else on the machine) took 112.4 min of wall time on 8 cores, from 08:38:31 to 10:30:56, on a day when the same machine had taken 144.8 min for commit da85698 and when the landed runs of earlier weeks took 76 to 79 min. Its sign-off spec checks took 110.1 min (macro, eight runs at a time), 53.4 min (regulator core, beside it) and 47.6 min (remanence, two runs beside it); the macro's planted fault took 1.9 min after its spec (uniqueness again, two runs). Every ngspice run holds one thread. Minutes a run below are wall minutes of each run in that CI run, with eleven runs on the eight cores for the first 50 min and eight after:
 
 | Bench | Runs | Minutes a run | Sum |
 |---|---|---|---|
-| checker | 5 | 30.8 (fs_hot) to 46.1 (sf_cold) | 178.7 |
-| powerup | 10 | 9.8 to 13.9 | 116.3 |
-| agreement | 10 | 5.2 to 7.6 | 61.6 |
-| current (macro run and logic run) | 1 | 50.3 | 50.3 |
-| vfinal | 50 | 0.5 to 1.6 | 49.0 |
-| adaptive | 2 | 15.5 to 15.7 | 31.2 |
-| model | 5 | 5.4 to 6.5 | 29.0 |
-| pm | 20 | 0.6 to 1.7 | 24.0 |
-| amp_cm | 2 | 6.4 to 6.8 | 13.2 |
-| ramp10, ramp50, ramp90 | 15 | 0.6 to 1.2 | 12.3 |
-| sleep (analog run and logic run) | 1 | 11.5 | 11.5 |
-| uniqueness | 2 | 1.7 to 1.9 | 3.6 |
-| fault qb_wire_estimate (uniqueness again) | 2 | | 1.5 |
-| regulator core's configuration: pm | 20 | 3.0 to 8.4 | 118.9 |
-| remanence configuration | 2 | 26.5 | 53.0 |
-| Sum | 147 | longest 50.3 | about 754 |
+| checker | 5 | 53.9 (fs_hot) to 73.2 (sf_cold) | 297.4 |
+| powerup | 10 | 13.2 to 23.5 | 177.0 |
+| regulator core's configuration: pm | 20 | 2.2 to 8.0 | 105.6 |
+| remanence configuration | 2 | 46.5 and 47.6 | 94.1 |
+| agreement | 10 | 8.3 to 11.1 | 92.9 |
+| current (macro run and logic run) | 1 | 89.9 | 89.9 |
+| model | 5 | 7.9 to 10.2 | 44.6 |
+| adaptive | 2 | 21.0 and 21.7 | 42.7 |
+| pm | 20 | 1.3 to 1.7 | 31.9 |
+| sleep (analog run and logic run) | 1 | 24.5 | 24.5 |
+| vfinal | 50 | 0.2 to 1.0 | 23.6 |
+| ramp10, ramp50, ramp90 | 15 | 1.0 to 1.4 | 18.2 |
+| uniqueness | 2 | 1.8 and 1.9 | 3.6 |
+| amp_cm | 2 | 0.6 | 1.3 |
+| Sum | 145 | longest 89.9 | about 1047 |
 
-The budget of 70 min is not met, and checker at every corner and the current bench run longer than 30 min. After this run the regulator core's configuration got the leaves' lean copies ahead of its pm deck's netlists: its pm runs had called the kit's whole device subcircuits (about 1700 instances) and took four to five times as long as the same deck in the macro's configuration. The configuration then passed alone in 24.5 CPU-min with the same phase margins to 0.005 deg, which takes about 90 of the 754 minutes off. vfinal now guesses the loop's nodes for its operating point (all 50 runs give the same vpuf_v to 1 uV in less than half the time), and amp_cm searches each pass in 21 points instead of 41 (the same gain to ten digits in about half the time). None of these three has been through a whole CI run. The cuts made (lean device copies with parallel devices as one instance, checker and remanence from the regulated domain, the model's decks on lean copies with a transient for each ramp, the sleep bench's split, the configurations side by side) and the runs behind them are in the simulation-cost note, those of the model benches in the model characterisation note. `signoff/pending` lists the budget as `ci_budget`.
+The budget of 70 min is not met on this machine, and checker at every corner, the remanence samples and the current bench run longer than 30 min. The cuts since the run of da85698 are one ngspice thread a run (ngspice evaluates the kit's devices on two threads unless told, and ten runs asked for twenty), the regulator core's parallel devices merged for the whole-macro benches (411 transistors become 31), and the remanence samples side by side; the model bench's three temperatures side by side, which takes about 4 min off the sign-off's end, came after this run and has not been through a whole CI run. The cuts, earlier ones among them (lean device copies with parallel devices as one instance, checker and remanence from the regulated domain, the model's decks on lean copies with a transient for each ramp, the sleep bench's split, the configurations side by side), and the runs behind them are in the simulation-cost note, those of the model benches in the model characterisation note. `signoff/pending` lists the budget as `ci_budget`.

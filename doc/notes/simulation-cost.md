@@ -346,7 +346,7 @@ ngspice evaluates the kit's BSIM4 devices on two threads unless its variable `nu
 | 10 | 2 (default) | 58.0 s for all ten, 55.1 s a run | |
 | 10 | 1 | 43.5 s for all ten, 39.2 s a run | |
 
-Every deck now sets `num_threads=1` first in its control section (the benches' decks and includes, and the characterisation decks that `sacra/characterise.py` writes). The second thread only shares out the device evaluation, and the stamping into the matrix stays in one thread, so the figures do not move: the deck above printed the same cell voltages, and ramp10 and uniqueness at tt (`signoff sim` on commit da85698 with the change) gave a vpuf record byte-identical to the CI run's and uniqueness 0.46484 and 0.54297 as there. With ten runs on the eight cores the machine does the same work in about three quarters of the time.
+Every deck now sets `num_threads=1` first in its control section (the benches' decks and includes, and the characterisation decks that `sacra/characterise.py` writes). The second thread only shares out the device evaluation, and the stamping into the matrix stays in one thread, so the figures do not move: the deck above printed the same cell voltages, and ramp10 and uniqueness at tt (`signoff sim` on commit da85698 with the change) gave a vpuf record byte-identical to the CI run's and uniqueness 0.46484 and 0.54297 as there. With ten copies of that deck on the eight cores the machine did the same work in three quarters of the time. The whole-macro decks did not show that gain on the day: in a clean-clone CI run of commit 9c03752, stopped after 30 min, powerup at tt sample 1 took 1574 s with one thread against 1383 s with two in the run of da85698, and the sleep bench's logic run 1512 s against 1339 s. The first 1.2 us of checker at tt (with the merged core of the next section) took 10.9 ms an iteration alone on the machine and 21.5 ms beside the CI run of 2efadd3, where each run had about 0.72 of a core: 1.4 times the CPU an iteration, so the macro decks are bound by the memory that eleven runs share as much as by the cores. One thread a run stays, as the plan sets it.
 
 The remanence rows' configuration now runs its two samples side by side (`-j 2` in `.ci/run`) instead of one after the other, which took 105 min of wall time in the run of da85698.
 
@@ -356,7 +356,7 @@ A whole-macro deck holds about 2750 transistors, and 411 of them are the extract
 
 The whole-macro configuration now takes the core from `build/lean/sacra_regulator_extracted.spice`: `signoff extract` writes Magic's netlist, the same text as the regulator subcircuit of the CI run's decks, and `scripts/lean_devices.py --extracted` writes each set of parallel devices as one instance with `mult=N m=N`. Each diffusion node keeps the sum of the areas and perimeters that the extraction gave it, shared evenly over the N devices, so the junctions are those of the devices one by one; ngspice multiplies currents, charges and resistances by m, and the kit divides the mismatch draw by sqrt(mult). The same 1.2 us of checker, side by side with the unmerged lean deck: 110 s of transient against 123 s, and 40 s of operating point against 69 s (608 iterations against 919).
 
-Figures (development runs of commit 95d3ed8, `signoff sim` at tt): pm gives the same four phase margins as the CI run of da85698 (62.333, 67.862, 62.544 and 74.834 deg) and ramp10 the same figures but the off-state leakage (0.78841 nA against 0.79 nA). The mismatch samples draw anew, since the merged banks take fewer draws and every later device's draw moves: vfinal at tt reads 1.4794 to 1.5340 V (1.4720 to 1.5213 V before, both with a sigma of about 16 mV) and uniqueness 0.4961 in both samples (0.4648 and 0.5430 before). The regulator core's own configuration still simulates and signs off Magic's netlist as it is.
+Figures (development runs of commit 95d3ed8, `signoff sim` at tt): pm gives the same four phase margins as the CI run of da85698 (62.333, 67.862, 62.544 and 74.834 deg) and ramp10 the same figures but the off-state leakage (0.78841 nA against 0.79 nA). The mismatch samples draw anew, since the merged banks take fewer draws and every later device's draw moves: vfinal at tt reads 1.4794 to 1.5340 V (1.4720 to 1.5213 V before, both with a sigma of about 16 mV) and uniqueness 0.4961 in both samples (0.4648 and 0.5430 before). The regulator core's own configuration still simulates and signs off Magic's netlist as it is. In the clean-clone CI run of commit 2efadd3 the two differ at sf_cold, 0.75 V, 100 uA, the worst point of loop_phase_margin, by 0.05 deg: 56.596 deg on the merged netlist in the macro's configuration, 56.643 on Magic's in the core's own. That run took 112.4 min against 144.8 min for da85698 earlier the same day: checker 53.9 to 73.2 min a corner (64.6 to 94.5), powerup 13.2 to 23.5 (19.4 to 28.4), the current bench 89.9 (101.6), the remanence samples 46.5 and 47.6 side by side (105 one after the other).
 
 ## The model bench at the end of the sign-off
 
