@@ -144,4 +144,4 @@ The clean-clone CI run of commit 2efadd3 (CI=true, empty HOME, the shared folder
 | amp_cm | 2 | 0.6 | 1.3 |
 | Sum | 145 | longest 89.9 | about 1047 |
 
-The budget of 70 min is not met on this machine, and checker at every corner, the remanence samples and the current bench run longer than 30 min. The cuts since the run of da85698 are one ngspice thread a run (ngspice evaluates the kit's devices on two threads unless told, and ten runs asked for twenty), the regulator core's parallel devices merged for the whole-macro benches (411 transistors become 31), and the remanence samples side by side; the model bench's three temperatures side by side, which takes about 4 min off the sign-off's end, came after this run and has not been through a whole CI run. The cuts, earlier ones among them (lean device copies with parallel devices as one instance, checker and remanence from the regulated domain, the model's decks on lean copies with a transient for each ramp, the sleep bench's split, the configurations side by side), and the runs behind them are in the simulation-cost note, those of the model benches in the model characterisation note. `signoff/pending` lists the budget as `ci_budget`.
+The budget of 70 min is not met on this machine, and checker at every corner, the remanence samples and the current bench run longer than 30 min. The cuts since the run of da85698 are one ngspice thread a run (ngspice evaluates the kit's devices on two threads unless told, and ten runs asked for twenty), the regulator core's parallel devices merged for the whole-macro benches (411 transistors become 31), and the remanence samples side by side; the model bench's three temperatures side by side came after this run and has not been through a whole CI run: its five runs then took 7.8 min of wall time together alone on the machine (development run of commit c7e3a0f), where they had closed that CI run from 99.9 to 110.1 min. The cuts, earlier ones among them (lean device copies with parallel devices as one instance, checker and remanence from the regulated domain, the model's decks on lean copies with a transient for each ramp, the sleep bench's split, the configurations side by side), and the runs behind them are in the simulation-cost note, those of the model benches in the model characterisation note. `signoff/pending` lists the budget as `ci_budget`.

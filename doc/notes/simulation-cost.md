@@ -360,6 +360,6 @@ Figures (development runs of commit 95d3ed8, `signoff sim` at tt): pm gives the 
 
 ## The model bench at the end of the sign-off
 
-The model bench's five runs are the last that the macro's sign-off starts (its rows stand late in the specification's order), and in the clean-clone CI run of commit 2efadd3 they ran from 99.9 to 110.1 min with three of the eight cores idle. Its three temperatures are independent, so each now characterises in a folder of its own (`t25`, `tm40`, `t85` in the run's folder) beside the others, one ngspice thread each. At tt on that CI run's build (development run, alone on the machine): the same printed figures to the last digit, in 5.6 min of wall time and 8.8 CPU-min, against 9.1 min in the CI run.
+The model bench's five runs are the last that the macro's sign-off starts (its rows stand late in the specification's order), and in the clean-clone CI run of commit 2efadd3 they ran from 99.9 to 110.1 min with three of the eight cores idle. Its three temperatures are independent, so each now characterises in a folder of its own (`t25`, `tm40`, `t85` in the run's folder) beside the others, one ngspice thread each. At tt on that CI run's build (development run, alone on the machine): the same printed figures to the last digit, in 5.6 min of wall time and 8.8 CPU-min, against 9.1 min in the CI run. All five corners together, alone on the machine (development run of commit c7e3a0f, `signoff sim ... model -j 8`): 7.8 min of wall time and 46 CPU-min.
 
 Two builds of the same commit do not give the same model figures: Magic writes the kit cells' parasitic capacitors in another order in each build (note on the capacitor order), which reorders the matrix, and cells near balance in the characterisation resolve the other way. The model bench at tt on this work tree's build read cold_excess +0.00174 where the CI run's build read +0.00224, with the same decks but for that order.
