@@ -40,7 +40,7 @@ def main():
     # bench's five runs come last in the sign-off, where they left three of the eight cores idle
     # (simulation-cost note).
     def at(temperature, ramps):
-        place = folder / f"t{'m' if temperature < 0 else ''}{abs(temperature):g}"
+        place = folder / f"t{characterise.temperature_tag(temperature)}"
         place.mkdir(exist_ok=True)
         return characterise.characterise(place, header, netlist, temperature, ramps)
 

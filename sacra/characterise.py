@@ -398,6 +398,11 @@ def stop_volts(temperature):
     return float(np.interp(temperature, points, [STOP_VOLTS[point] for point in points]))
 
 
+def temperature_tag(temperature):
+    """A temperature as the names of files, folders and grid points write it: m40 for -40 C, 25 for 25 C."""
+    return f"{'m' if temperature < 0 else ''}{abs(temperature):g}"
+
+
 class Result:
     """Coefficients of one grid point, with what the bench prints about them."""
 
@@ -408,7 +413,7 @@ class Result:
 
     @property
     def name(self):
-        return f"{'m' if self.temperature < 0 else ''}{abs(self.temperature):g}c_{self.ramp_us}us"
+        return f"{temperature_tag(self.temperature)}c_{self.ramp_us}us"
 
     def line(self):
         return " ".join([self.name] + [f"{value:.6e}" for value in self.weights + [self.offset, self.sigma_noise]])
@@ -463,7 +468,7 @@ def characterise(folder, header, netlist, temperature, ramps, array=None, extra_
     seconds of every ngspice run, the largest own offset, the bit cell and the devices' delvto
     without a step."""
     tag_of = dict(zip(ramps, "abc"))
-    header_name = f"header_{'m' if temperature < 0 else ''}{abs(temperature):g}.spice"
+    header_name = f"header_{temperature_tag(temperature)}.spice"
     (folder / header_name).write_text(header_at(header, temperature))
     cell, library = steady_library(header, netlist)
     (folder / "steady.spice").write_text(library)
